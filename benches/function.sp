@@ -1,0 +1,84 @@
+* function: whole stage from power-up, staircase of eight input levels
+
+.include $ROOT/cells/stage.spice
+.include $ROOT/benches/harness.spice
+
+.param vicm = 0.6
+.param step = {0.5/7}
+.param v0 = -0.25
+.param v1 = {v0 + step}
+.param v2 = {v0 + 2*step}
+.param v3 = {v0 + 3*step}
+.param v4 = {v0 + 4*step}
+.param v5 = {v0 + 5*step}
+.param v6 = {v0 + 6*step}
+.param v7 = 0.25
+
+* Supply ramp and power-up precharge
+vsupply vdd 0 pwl(0 0 5u {vdd})
+vpre pre 0 pwl(0 0 5u {vdd} 15u {vdd} 15.002u 0)
+
+* Clock: amplify from 7.5 us + 5k us, reset from 10 us + 5k us
+vclk clk 0 pulse(0 {vdd} 7.5u 2n 2n {2.5u - 2n} 5u)
+
+* Staircase, a level a period, changed at the start of amplify
+vsigp sigp 0 pwl(0 {vicm}
++ 32.5u {vicm} 32.502u {vicm + v0/2}
++ 37.5u {vicm + v0/2} 37.502u {vicm + v1/2}
++ 42.5u {vicm + v1/2} 42.502u {vicm + v2/2}
++ 47.5u {vicm + v2/2} 47.502u {vicm + v3/2}
++ 52.5u {vicm + v3/2} 52.502u {vicm + v4/2}
++ 57.5u {vicm + v4/2} 57.502u {vicm + v5/2}
++ 62.5u {vicm + v5/2} 62.502u {vicm + v6/2}
++ 67.5u {vicm + v6/2} 67.502u {vicm + v7/2})
+vsign sign 0 pwl(0 {vicm}
++ 32.5u {vicm} 32.502u {vicm - v0/2}
++ 37.5u {vicm - v0/2} 37.502u {vicm - v1/2}
++ 42.5u {vicm - v1/2} 42.502u {vicm - v2/2}
++ 47.5u {vicm - v2/2} 47.502u {vicm - v3/2}
++ 52.5u {vicm - v3/2} 52.502u {vicm - v4/2}
++ 57.5u {vicm - v4/2} 57.502u {vicm - v5/2}
++ 62.5u {vicm - v5/2} 62.502u {vicm - v6/2}
++ 67.5u {vicm - v6/2} 67.502u {vicm - v7/2})
+vvcm vcmsrc 0 {vicm}
+
+xh vdd 0 sigp sign vcmsrc clk 0 0 pre 0 0 0 0 outp outn atest inp inn harness
+
+.save v(outp) v(outn) v(inp) v(inn)
+
+.control
+tran 2n 75.1u
+
+* Input at the end of reset, output at the end of amplify
+meas tran vi0 find v(inp,inn) at=37.49u
+meas tran vi1 find v(inp,inn) at=42.49u
+meas tran vi2 find v(inp,inn) at=47.49u
+meas tran vi3 find v(inp,inn) at=52.49u
+meas tran vi4 find v(inp,inn) at=57.49u
+meas tran vi5 find v(inp,inn) at=62.49u
+meas tran vi6 find v(inp,inn) at=67.49u
+meas tran vi7 find v(inp,inn) at=72.49u
+meas tran vo0 find v(outp,outn) at=39.99u
+meas tran vo1 find v(outp,outn) at=44.99u
+meas tran vo2 find v(outp,outn) at=49.99u
+meas tran vo3 find v(outp,outn) at=54.99u
+meas tran vo4 find v(outp,outn) at=59.99u
+meas tran vo5 find v(outp,outn) at=64.99u
+meas tran vo6 find v(outp,outn) at=69.99u
+meas tran vo7 find v(outp,outn) at=74.99u
+
+* Worst error against twice the input, share of the 1 V span
+let errors = vector(8)
+let errors[0] = abs(vo0 - 2*vi0)
+let errors[1] = abs(vo1 - 2*vi1)
+let errors[2] = abs(vo2 - 2*vi2)
+let errors[3] = abs(vo3 - 2*vi3)
+let errors[4] = abs(vo4 - 2*vi4)
+let errors[5] = abs(vo5 - 2*vi5)
+let errors[6] = abs(vo6 - 2*vi6)
+let errors[7] = abs(vo7 - 2*vi7)
+let worst_error_pct = 100*vecmax(errors)/1.0
+print worst_error_pct
+.endc
+
+.end

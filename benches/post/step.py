@@ -1,0 +1,103 @@
+"""Gain error, settling time, output common mode and supply current of the step testbench."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import WaveError, high_windows, read_waves, value_at  # noqa: E402
+
+SETTLE_BAND = 0.5e-3     # 0.1% of the 0.5 V step
+TARGET_CM = 0.6
+SAMPLE_LEAD = 10e-9      # converter samples just before the clock falls
+FULL_SCALE_MIN = 0.1     # windows with a smaller input are not full-scale steps
+COLUMNS = ["v(clk)", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "i(vsupply)"]
+
+
+def settle_time(time, vod, start, end):
+    """Time from start until vod stays within the band of its value at the window's end."""
+    reference = value_at(time, vod, end - SAMPLE_LEAD)
+    inside = (time >= start) & (time <= end - SAMPLE_LEAD)
+    t, error = time[inside], np.abs(vod[inside] - reference)
+    outside = np.nonzero(error > SETTLE_BAND)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(t):
+        raise WaveError("the output is still outside the band at the end of the window")
+    e0, e1 = error[last], error[last + 1]
+    crossing = t[last] + (e0 - SETTLE_BAND) * (t[last + 1] - t[last]) / (e0 - e1)
+    return crossing - start
+
+
+def step_figures(waves):
+    time = waves["time"]
+    vod = waves["v(outp)"] - waves["v(outn)"]
+    vocm = 0.5 * (waves["v(outp)"] + waves["v(outn)"])
+    vid = waves["v(inp)"] - waves["v(inn)"]
+    windows = [w for w in high_windows(time, waves["v(clk)"]) if w[0] - SAMPLE_LEAD > time[0]]
+    if len(windows) < 3:
+        raise WaveError("fewer than three amplify phases in the record")
+    durations = np.array([end - start for start, end in windows])
+    normal_length = np.median(durations)
+    normal, stretched = [], []
+    for start, end in windows:
+        if abs(value_at(time, vid, start - SAMPLE_LEAD)) < FULL_SCALE_MIN:
+            continue
+        (stretched if end - start > 1.5 * normal_length else normal).append((start, end))
+    if not stretched:
+        raise WaveError("no stretched amplify phase to take the settling reference from")
+    plus = [w for w in normal if value_at(time, vid, w[0] - SAMPLE_LEAD) > 0]
+    minus = [w for w in normal if value_at(time, vid, w[0] - SAMPLE_LEAD) < 0]
+    if not plus or not minus:
+        raise WaveError("no settled plus and minus full-scale phases")
+
+    # Gain from the last plus and minus phases
+    high, low = plus[-1], minus[-1]
+    out_span = value_at(time, vod, high[1] - SAMPLE_LEAD) - value_at(time, vod, low[1] - SAMPLE_LEAD)
+    in_span = value_at(time, vid, high[0] - SAMPLE_LEAD) - value_at(time, vid, low[0] - SAMPLE_LEAD)
+    gain_error = 100.0 * (out_span / (2.0 * in_span) - 1.0)
+
+    # Output common mode, signed, where it is furthest from target
+    cm_errors = [value_at(time, vocm, end - SAMPLE_LEAD) - TARGET_CM for _, end in normal]
+    vocm_error = max(cm_errors, key=abs)
+
+    settle = max(settle_time(time, vod, start, end) for start, end in stretched)
+
+    # Supply current over whole periods of the normal phases
+    starts = sorted(start for start, _ in normal)
+    periods = int(round((starts[-1] - starts[0]) / normal_length / 2))
+    if periods < 1:
+        raise WaveError("less than one whole period for the supply current")
+    t0, t1 = starts[0], starts[0] + periods * 2 * normal_length
+    inside = (time >= t0) & (time <= t1)
+    charge = np.trapezoid(waves["i(vsupply)"][inside], time[inside])
+    idd = abs(charge / (time[inside][-1] - time[inside][0]))
+
+    return {
+        "gain_error_pct": gain_error,
+        "t_settle_us": settle * 1e6,
+        "vocm_err_mv": vocm_error * 1e3,
+        "idd_ua": idd * 1e6,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", nargs="?", default=None)
+    args = parser.parse_args()
+    path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "step.dat")
+    try:
+        figures = step_figures(read_waves(path, COLUMNS))
+    except WaveError as error:
+        print(f"step: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

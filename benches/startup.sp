@@ -1,0 +1,46 @@
+* startup: supply ramp from 0 V, bias start-up and stage ready
+
+.include $ROOT/cells/stage.spice
+.include $ROOT/benches/harness.spice
+
+.param vicm = 0.6
+.param ramp = 5u
+
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vpre pre 0 pwl(0 0 {ramp} {vdd} 15u {vdd} 15.002u 0)
+vclk clk 0 pulse(0 {vdd} 7.5u 2n 2n {2.5u - 2n} 5u)
+vsigp sigp 0 {vicm}
+vsign sign 0 {vicm}
+vvcm vcmsrc 0 {vicm}
+
+xh vdd 0 sigp sign vcmsrc clk 0 0 pre 0 0 0 0 outp outn atest inp inn harness
+
+.save v(xh.xstage.pbias) v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.xcmfb.vg_ref) v(vdd)
+
+.control
+tran 5n 60u
+
+* Bias: the source-gate voltage of the PMOS unit within 1% of its final value
+let vsg = v(vdd) - v(xh.xstage.pbias)
+meas tran vsg_final find vsg at=59.9u
+let bias_error = abs(vsg - vsg_final) / vsg_final
+meas tran bias_last when bias_error=0.01 fall=last
+meas tran bias_end find bias_error at=59.9u
+let t_startup_us = (bias_last - 5u) * 1e6
+if bias_end > 0.01
+  let t_startup_us = 1000
+end
+print t_startup_us
+
+* Stage ready: virtual-ground common mode within 5 mV of vg_ref for good
+let vg_error = abs((v(xh.xstage.vgp) + v(xh.xstage.vgn))/2 - v(xh.xstage.xcmfb.vg_ref))
+meas tran ready_last when vg_error=5m fall=last
+meas tran ready_end find vg_error at=59.9u
+let t_ready_us = (ready_last - 5u) * 1e6
+if ready_end > 5m
+  let t_ready_us = 1000
+end
+print t_ready_us
+.endc
+
+.end

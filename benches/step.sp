@@ -1,0 +1,48 @@
+* step: alternating full-scale steps, two of them in stretched amplify phases
+
+.include $ROOT/cells/stage.spice
+.include $ROOT/benches/harness.spice
+
+.param vicm = 0.6
+.param fs = 0.25
+
+* Supply ramp and power-up precharge
+vsupply vdd 0 pwl(0 0 5u {vdd})
+vpre pre 0 pwl(0 0 5u {vdd} 15u {vdd} 15.002u 0)
+
+* Clock, 5 us period; the amplify phases from 67.5 us and 80 us last 10 us so the
+* settling reference is the same step with the output at rest
+vclk clk 0 pwl(0 0 7.5u 0 7.502u {vdd} 10u {vdd} 10.002u 0 12.5u 0 12.502u {vdd}
++ 15u {vdd} 15.002u 0 17.5u 0 17.502u {vdd} 20u {vdd} 20.002u 0 22.5u 0 22.502u {vdd}
++ 25u {vdd} 25.002u 0 27.5u 0 27.502u {vdd} 30u {vdd} 30.002u 0 32.5u 0 32.502u {vdd}
++ 35u {vdd} 35.002u 0 37.5u 0 37.502u {vdd} 40u {vdd} 40.002u 0 42.5u 0 42.502u {vdd}
++ 45u {vdd} 45.002u 0 47.5u 0 47.502u {vdd} 50u {vdd} 50.002u 0 52.5u 0 52.502u {vdd}
++ 55u {vdd} 55.002u 0 57.5u 0 57.502u {vdd} 60u {vdd} 60.002u 0 62.5u 0 62.502u {vdd}
++ 65u {vdd} 65.002u 0 67.5u 0 67.502u {vdd} 77.5u {vdd} 77.502u 0 80u 0 80.002u {vdd}
++ 90u {vdd} 90.002u 0)
+
+* Plus and minus full scale, changed at the start of amplify
+vsigp sigp 0 pwl(0 {vicm} 32.5u {vicm} 32.502u {vicm + fs/2}
++ 37.5u {vicm + fs/2} 37.502u {vicm - fs/2} 42.5u {vicm - fs/2} 42.502u {vicm + fs/2}
++ 47.5u {vicm + fs/2} 47.502u {vicm - fs/2} 52.5u {vicm - fs/2} 52.502u {vicm + fs/2}
++ 57.5u {vicm + fs/2} 57.502u {vicm - fs/2} 62.5u {vicm - fs/2} 62.502u {vicm + fs/2}
++ 67.5u {vicm + fs/2} 67.502u {vicm - fs/2})
+vsign sign 0 pwl(0 {vicm} 32.5u {vicm} 32.502u {vicm - fs/2}
++ 37.5u {vicm - fs/2} 37.502u {vicm + fs/2} 42.5u {vicm + fs/2} 42.502u {vicm - fs/2}
++ 47.5u {vicm - fs/2} 47.502u {vicm + fs/2} 52.5u {vicm + fs/2} 52.502u {vicm - fs/2}
++ 57.5u {vicm - fs/2} 57.502u {vicm + fs/2} 62.5u {vicm + fs/2} 62.502u {vicm - fs/2}
++ 67.5u {vicm - fs/2} 67.502u {vicm + fs/2})
+vvcm vcmsrc 0 {vicm}
+
+xh vdd 0 sigp sign vcmsrc clk 0 0 pre 0 0 0 0 outp outn atest inp inn harness
+
+.save v(outp) v(outn) v(inp) v(inn) v(clk) i(vsupply)
+
+.control
+tran 2n 90.2u 30u
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat v(clk) v(outp) v(outn) v(inp) v(inn) i(vsupply)
+.endc
+
+.end

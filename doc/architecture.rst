@@ -1,0 +1,122 @@
+Architecture
+============
+
+The stage samples an electrode or photodiode channel at 200 kS/s and gives the 10-bit SAR
+converter twice the input, settled to 0.1% by the end of the amplify phase. It runs from
+a 1.1 to 1.3 V battery rail on SKY130, so no switch sits at mid-rail on a node that
+swings. We use the reset-opamp techniques of Sin, U and Martins (Generalized Circuit
+Techniques for Low-Voltage High-Speed Reset- and Switched-Opamps, Sections II to IV):
+virtual-ground common-mode feedback (VG-CMFB) with output common-mode error correction
+(O-CMEC), the cross-coupled passive sampling interface and voltage-controlled level
+shifting through the divider ratio.
+
+Operation
+---------
+
+A period is 5 us. ``clk`` low is reset (ph1), ``clk`` high is amplify (ph2), and the
+converter samples the outputs at the falling edge of ``clk``.
+
+In reset the opamp sits in unity gain through NMOS switches from each output to its
+virtual ground, so both rest near 0.15 V. C1 has its top plate on the virtual ground and
+its bottom plate on the divider node ``x``, which follows the input because the divider
+carries no current. C2 has its bottom plate on ``vss``. The reset switches open on
+``ph1e``, an early copy of ph1, so their charge injection does not depend on the signal.
+
+In amplify S1 closes at the foot of each divider, so ``x`` falls to r times the input,
+and the bottom plate of C2 moves to the opposite side's ``x``. With C1 = C2 = 2 Cf::
+
+    vod  = (C1/Cf) vid[ph1] - ((C1 - C2)/Cf) r vid[ph2] = 2 vid[ph1]
+    vocm = vg + (2 - 4 r) vicm
+
+With vg = 0.15 V, vicm = 0.6 V and r = 5/16 the output common mode in amplify is 0.6 V.
+Every switch in the signal path sits between 0 and 0.23 V and is an NMOS.
+
+The opamp's PMOS input pair doubles as the common-mode detector: its tail sits at
+vg + |VGS1|. A quarter-size replica with its gates on ``vg_ref`` (a quarter of ``vcm``)
+gives ``tail_ref``. A switched-capacitor network holds ``cmfb - tail`` at
+``pbias - tail_ref``, and ``cmfb`` drives the second stage's PMOS sources. The O-CMEC
+branch (C3 from each output to ``cmfb``, C4 from ``cmfb`` to a plate at ``vg_ref`` in
+reset and ``vss`` in amplify) supplies the step of ``cmfb`` between the phases.
+
+Cells
+-----
+
+Leaf cells are xschem schematics in ``cells/``, netlisted by the Makefile. The top level
+``cells/stage.spice`` is hand-written SPICE with estimated wire loads.
+
+========  ==========================================================================
+Cell      Ports
+========  ==========================================================================
+bias      vdd vss pbias nbias
+opamp     vdd vss vgp vgn outp outn tail cmfb pbias ph1 ph1b
+cmfb      vdd vss tail cmfb outp outn pbias vcm precharge ph1 ph1b ph2 ph2b
+          q1 q1b q2 q2b
+sampler   vss vgp vgn outp outn xp xn ph1 ph1e ph2
+divider   vdd vss inp inn xp xn ph2 short_inputs
+mux       vdd vss outp outn vgp vgn atest mux_en mux_sel0 mux_sel1 ph1e
+clockgen  vdd vss clk hold_reset hold_amplify ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b
+========  ==========================================================================
+
+``pbias`` is the gate voltage at which a pfet_01v8_lvt of W = 4 um, L = 3 um carries 1 uA at
+the typical corner, and ``nbias`` the same for an nfet_01v8 of W = 1 um, L = 3 um. Every
+current source in the stage is a copy of one of these units.
+
+Stage pins
+----------
+
+=================================  =========  ================================================
+Pin                                Direction  Level
+=================================  =========  ================================================
+vdd, vss                           supply     1.1 to 1.3 V
+inp, inn                           input      0.6 V common mode, plus or minus 0.25 V
+                                              differential full scale, 1 kOhm source a side
+vcm                                input      0.6 V from the converter, 1 kOhm source
+outp, outn                         output     amplify: 0.6 V common mode, plus or minus 0.5 V
+                                              differential; reset: about 0.15 V; 2 pF a side
+clk                                input      200 kHz, 50% duty, 2 ns edges
+precharge                          input      high for about 10 us at power-up only
+hold_reset, hold_amplify,          input      from the sequencer, low in normal operation
+short_inputs, mux_en,
+mux_sel0, mux_sel1
+atest                              output     test mux output to a pad
+=================================  =========  ================================================
+
+Departures from the plan
+------------------------
+
+The plan was changed in these places, each for the reason given.
+
+Precharge only at power-up.
+  The plan precharged the CMFB capacitors while ``hold_reset`` was high. That ties
+  ``cmfb`` to ``pbias`` and ``tail`` to ``tail_ref``, which stops the only loop on the
+  output common mode while the tester reads the held reset state. A 1% current mismatch
+  in the second stage then moves the outputs and virtual grounds by tens of millivolts.
+  Precharge now has its own stage pin, which the sequencer raises only after power-up.
+
+Free-running refresh phases.
+  The VG-CMFB refresh capacitor is switched by ``q1`` and ``q2``, copies of ph1 and ph2
+  that ignore the hold inputs, so the loop keeps its reference during a long held reset.
+  The O-CMEC plate still follows ph1 and ph2, because it must step with the outputs.
+
+Mux interlock.
+  A virtual ground in amplify is a floating charge node. Connecting a pad to it would put
+  the pad's charge on Cf and drive the output into a rail. The mux closes the ``vgp`` and
+  ``vgn`` channels only while ``ph1e`` is high, so a virtual ground is read only in held
+  reset, where the opamp drives it.
+
+Low-threshold current sources.
+  A pfet_01v8 of W = 4 um, L = 3 um needs about 1.15 V of source-gate voltage for 1 uA
+  at the typical corner, and at ss and 0 C it cannot carry 1 uA from a 1.1 V supply at
+  all. Every PMOS current source is therefore a pfet_01v8_lvt, which needs about 0.6 V
+  at tt and 0.7 V at ss_cold. The lvt source has a lower output resistance, so the
+  second stage's A2cm is about 35 dB rather than the 40 dB the plan asked for, and the
+  O-CMEC branch must supply the nominal step of ``cmfb`` between the phases.
+
+No ``ibias_cmfb`` or ``nbias`` load in the core.
+  The replica's tail is a PMOS unit on ``pbias`` like the opamp's tail, so the bias cell
+  needs no separate current output for the CMFB.
+
+Settling reference.
+  Settling is measured against the same step with the amplify phase stretched to 10 us
+  in the same run, not against the output at the end of a normal amplify phase. A slow
+  tail would otherwise hide behind its own reference.

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first circuit. The first review worked
+concrete cases through the plan by hand and led to its second revision. The second review
+read the revised plan and the specification. Each finding below has the case that breaks
+the design, its severity, what was done, and the testbench and figure that cover it. The
+figures named here are printed by ``signoff run signoff/stage.toml``; their values from
+the latest run are in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - From reset (0.15 V) to amplify (0.6 V) ``cmfb`` must step by 0.45 V/A2cm, and the
+       proportional CM loop turns that into about four times as much output error:
+       40 to 52 mV at A2cm = 45.
+     - misses output_cm
+     - Second stage at L = 3 um for A2cm of 40 dB or more; C4 sized above 6 C3 so the
+       O-CMEC branch supplies the nominal step.
+     - step ``vocm_err_mv`` at every corner and over mismatch; stability ``cm_gain_db``
+   * - DR-2
+     - With the pair's n-well on its source, pair and load in weak inversion leave the
+       pair 0.05 V of VSD at ff_hot, and the gain falls to 43 dB.
+     - misses gain_error, settling
+     - Pair and replica n-wells on ``vdd``, so body effect lifts the tail to 0.55 to
+       0.85 V.
+     - stability ``pair_vsd_mv`` and ``dc_gain_db`` at every corner
+   * - DR-3
+     - The settling budget used typical values and left out the Miller capacitor; redone
+       at ss_cold it came to 2.28 us.
+     - degrades settling
+     - Output branches at 6 uA each; budget redone at ss_cold.
+     - step ``t_settle_us`` at ss_cold and ss_hot
+   * - DR-4
+     - In reset the Miller zero and the amplify compensation leave about 20 degrees of
+       phase margin with 5.8 pF per output.
+     - misses phase_margin_reset
+     - Nulling resistors and extra Miller capacitance switched in during reset.
+     - stability ``pm_reset_deg`` at every corner; noise ``vn_reset_uv``
+   * - DR-5
+     - In reset ``x`` recovers through 193 kOhm into 1.74 pF, leaving 0.08% of the same
+       sign as the finite-gain error; at L = 1 um the finite gain alone is 0.57%.
+     - misses gain_error at ss_hot
+     - 10 kOhm divider units, L of 3 um on the gain devices.
+     - step ``gain_error_pct`` at every corner
+   * - DR-6
+     - The divider ratio moves the output common mode by -2.4 V per unit of r; the source
+       and S1 resistance and narrow resistor units each move it by several mV.
+     - degrades output_cm
+     - r counts the 1 kOhm source and S1; S1 under 200 Ohm at ss_cold; units 0.69 um
+       wide.
+     - step ``vocm_err_mv`` at every corner and over mismatch
+   * - DR-7
+     - With C1 = C2 only the input at the end of reset counts, where an lvt transmission
+       gate of W/L 10 leaves half the difference; raised with ``hold_amplify`` the short
+       comes too late.
+     - blocks the test sequence
+     - ``short_inputs`` rises a reset phase ahead of ``hold_reset`` falling, through a gate
+       that leaves at most 5% at ss_cold.
+     - divider block testbench ``short_residue_pct``; the test-mode testbench with the
+       sequencer netlist comes with the sequencer and is pending
+   * - DR-8
+     - After power-up the CMFB holding capacitor starts at 0 V and the loop takes 32 to
+       70 us to converge, with the outputs clipped.
+     - degrades function after power-up
+     - Precharge of the CMFB capacitors at power-up; the function staircase starts once
+       the stage is ready.
+     - startup ``t_ready_us`` at every corner; function from power-up
+   * - DR-9
+     - A pfet lvt on the ``atest`` side of a T-switch sits near VSG = 0 when ``atest`` is
+       near ``vdd`` and leaks 1 to 2 nA for four channels at ff_hot.
+     - misses mux_leakage
+     - Every terminal counted, NMOS-only or narrow series device on the ``atest`` side.
+     - leak ``i_leak_na`` at tt, ss_hot and ff_hot, 70 C
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Gain error and settling are held after extraction, but each drawn cell would get a
+       row on its own. A layout that adds 4 fF between ``outp`` and ``vgp`` grows Cf from
+       750 to 754 fF and costs 0.53% of gain, which no row would see.
+     - misses gain_error after layout
+     - Not built yet. The core (opamp, sampler, cmfb) is to be drawn as one cell, and its
+       configuration runs the step testbench with the extracted core inside the stage.
+     - pending: the drawn core and its configuration
+   * - R2-2
+     - Settling was measured against the output at the end of amplify, 0.3 us after the
+       limit. A tail with a 1 us time constant and 1.9 mV left at 2.2 us reads as settled
+       at 2.2 us while it settles at about 3.5 us.
+     - hides a settling miss
+     - The step testbench stretches two amplify phases to 10 us and measures settling
+       against the output at their end. The measurement has a test with exactly this
+       tail.
+     - step ``t_settle_us``; ``tests/test_step.py``
+   * - R2-3
+     - Precharge during ``hold_reset`` fixes ``cmfb`` and stops the only output common-mode
+       loop; a 1% current mismatch then moves the outputs and virtual grounds by about
+       67 mV in the state the tester reads.
+     - fails production test
+     - Precharge only at power-up, from its own pin; the CMFB refresh runs on free-running
+       phases during a held reset.
+     - hold ``hold_vg_error_mv`` (row hold_reset_vg) at every corner
+   * - R2-4
+     - Reading ``vgp`` through the mux in held amplify dumps the pad's charge onto Cf,
+       clips the output and loses the sample.
+     - fails production test
+     - The mux closes a virtual-ground channel only while ``ph1e`` is high.
+     - muxread ``vod_shift_mv`` (row mux_amplify_vg_read) and hold
+       ``hold_atest_error_mv`` (row hold_reset_readout) at every corner
