@@ -44,28 +44,30 @@ vvcm vcmsrc 0 {vicm}
 
 xh vdd 0 sigp sign vcmsrc clk 0 0 pre 0 0 0 0 outp outn atest inp inn harness
 
-.save v(outp) v(outn) v(inp) v(inn)
+.save v(outp) v(outn) v(inp) v(inn) v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.cmfb) v(xh.xstage.tail)
 
 .control
 tran 2n 75.1u
 
 * Input at the end of reset, output at the end of amplify
-meas tran vi0 find v(inp,inn) at=37.49u
-meas tran vi1 find v(inp,inn) at=42.49u
-meas tran vi2 find v(inp,inn) at=47.49u
-meas tran vi3 find v(inp,inn) at=52.49u
-meas tran vi4 find v(inp,inn) at=57.49u
-meas tran vi5 find v(inp,inn) at=62.49u
-meas tran vi6 find v(inp,inn) at=67.49u
-meas tran vi7 find v(inp,inn) at=72.49u
-meas tran vo0 find v(outp,outn) at=39.99u
-meas tran vo1 find v(outp,outn) at=44.99u
-meas tran vo2 find v(outp,outn) at=49.99u
-meas tran vo3 find v(outp,outn) at=54.99u
-meas tran vo4 find v(outp,outn) at=59.99u
-meas tran vo5 find v(outp,outn) at=64.99u
-meas tran vo6 find v(outp,outn) at=69.99u
-meas tran vo7 find v(outp,outn) at=74.99u
+let vid = v(inp) - v(inn)
+let vod = v(outp) - v(outn)
+meas tran vi0 find vid at=37.49u
+meas tran vi1 find vid at=42.49u
+meas tran vi2 find vid at=47.49u
+meas tran vi3 find vid at=52.49u
+meas tran vi4 find vid at=57.49u
+meas tran vi5 find vid at=62.49u
+meas tran vi6 find vid at=67.49u
+meas tran vi7 find vid at=72.49u
+meas tran vo0 find vod at=39.99u
+meas tran vo1 find vod at=44.99u
+meas tran vo2 find vod at=49.99u
+meas tran vo3 find vod at=54.99u
+meas tran vo4 find vod at=59.99u
+meas tran vo5 find vod at=64.99u
+meas tran vo6 find vod at=69.99u
+meas tran vo7 find vod at=74.99u
 
 * Worst error against twice the input, share of the 1 V span
 let errors = vector(8)
@@ -79,6 +81,7 @@ let errors[6] = abs(vo6 - 2*vi6)
 let errors[7] = abs(vo7 - 2*vi7)
 let worst_error_pct = 100*vecmax(errors)/1.0
 print worst_error_pct
+wrdata function.dat v(outp) v(outn) v(inp) v(inn) v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.cmfb) v(xh.xstage.tail)
 .endc
 
 .end

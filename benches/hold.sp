@@ -23,9 +23,11 @@ xh vdd 0 sigp sign vcmsrc clk hold 0 pre 0 en 0 sel1 outp outn atest inp inn har
 
 .control
 tran 5n 100u
+let vod = v(outp) - v(outn)
+let vgcm = (v(xh.xstage.vgp) + v(xh.xstage.vgn))/2
 
 * Virtual ground after the long hold
-meas tran vg_end find par('(v(xh.xstage.vgp) + v(xh.xstage.vgn))/2') at=89.9u
+meas tran vg_end find vgcm at=89.9u
 meas tran vgref_end find v(xh.xstage.xcmfb.vg_ref) at=89.9u
 let hold_vg_error_mv = 1000*abs(vg_end - vgref_end)
 print hold_vg_error_mv
@@ -37,7 +39,7 @@ let hold_atest_error_mv = 1000*abs(atest_end - vgp_end)
 print hold_atest_error_mv
 
 * First sample after the hold, full scale plus
-meas tran vod_first find v(outp,outn) at=94.99u
+meas tran vod_first find vod at=94.99u
 let first_error_pct = 100*abs(vod_first - 0.5)/1.0
 print first_error_pct
 .endc

@@ -54,7 +54,8 @@ vproben outn oan dc 0 ac 0
 iprobep 0 outp dc 0 ac 0
 iproben 0 outn dc 0 ac 0
 
-* DC paths with batteries: across Cf, C1 and C2 of each side, and cmfb to tail
+* DC paths with batteries: across Cf, C1 and C2 of each side, and cmfb to tail.
+* Their DC feedback factor is 1/(1 + 2 + 2) = 0.2, which the loop-gain script is told.
 rfp vgp bfp {rbig} noisy=0
 vfp bfp outp 0
 r1p vgp b1p {rbig/2} noisy=0

@@ -23,10 +23,11 @@ xh vdd 0 sigp sign vcmsrc clk 0 hold pre 0 en 0 sel1 outp outn atest inp inn har
 
 .control
 tran 5n 65u
+let vod = v(outp) - v(outn)
 
 * Output before and after the attempted virtual-ground read
-meas tran vod_before find v(outp,outn) at=44.9u
-meas tran vod_after find v(outp,outn) at=64.9u
+meas tran vod_before find vod at=44.9u
+meas tran vod_after find vod at=64.9u
 let vod_shift_mv = 1000*abs(vod_after - vod_before)
 print vod_shift_mv
 meas tran atest_out find v(atest) at=64.9u

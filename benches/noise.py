@@ -78,6 +78,7 @@ def deck(header, netlist, roles):
         "ac lin 1 1meg 1meg",
         *[line for role in roles if roles[role]
           for line in (f"let c_{role} = mag(i(vref_{role}))/(2*pi*1e6)", f"print c_{role}")],
+        "alter @vsigp[acmag] = 1",
         f".include {os.path.join(BENCHES, 'op_reset.control')}",
         "noise v(vgp,vgn) vsigp dec 20 1 1g",
         "let vn_reset = onoise_total",

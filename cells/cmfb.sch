@@ -21,7 +21,7 @@ C {devices/ipin.sym} -500 390 0 0 {name=p14 lab=q1}
 C {devices/ipin.sym} -500 420 0 0 {name=p15 lab=q1b}
 C {devices/ipin.sym} -500 450 0 0 {name=p16 lab=q2}
 C {devices/ipin.sym} -500 480 0 0 {name=p17 lab=q2b}
-T {vg_ref = 3 vcm / 12, plate_preset = 4 vcm / 12} -250 -160 0 0 0.3 0.3 {}
+T {reference divider, vg_ref = vcm / 4, plate_preset = vcm / 3} -330 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -250 0 0 0 {name=Rref1 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -250 -30 0 0 {name=l18 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -250 30 0 0 {name=l19 sig_type=std_logic lab=ref11}
@@ -71,13 +71,14 @@ C {devices/lab_pin.sym} -330 470 0 0 {name=l51 sig_type=std_logic lab=ref1}
 C {devices/lab_pin.sym} -330 530 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -350 500 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {12 units of 167 kohm, 0.3 uA from vcm} -330 620 0 0 0.3 0.3 {}
-T {replica of one input device a side} 0 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=Mreftail W=5 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {no bypass capacitor: the C4 plate draws 0.1 pC a period, which would shift a bypassed vg_ref by 7 mV} -330 650 0 0 0.3 0.3 {}
+T {replica, one input device a side, n-wells on vdd} 0 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=Mreftail W=5.2 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l54 sig_type=std_logic lab=tail_ref}
 C {devices/lab_pin.sym} 120 -90 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 -60 0 0 {name=l56 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 120 -60 2 0 {name=l57 sig_type=std_logic lab=vdd}
-T {1.25 uA} 150 -80 0 0 0.3 0.3 {}
+T {1.25 uA, the pair density, W = 5.2 for the narrow-width loss of W = 5} 150 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 60 0 0 {name=Mrefp W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l58 sig_type=std_logic lab=ref_drain_p}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l59 sig_type=std_logic lab=tail_ref}
@@ -88,18 +89,20 @@ C {devices/lab_pin.sym} 220 90 0 0 {name=l62 sig_type=std_logic lab=ref_drain_n}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l63 sig_type=std_logic lab=tail_ref}
 C {devices/lab_pin.sym} 180 60 0 0 {name=l64 sig_type=std_logic lab=vg_ref}
 C {devices/lab_pin.sym} 220 60 2 0 {name=l65 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=Mrefloadp W=3.75 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=Mrefloadp W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l66 sig_type=std_logic lab=ref_drain_p}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 180 0 0 {name=l68 sig_type=std_logic lab=ref_drain_p}
 C {devices/lab_pin.sym} 20 180 2 0 {name=l69 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 180 0 0 {name=Mrefloadn W=3.75 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 180 0 0 {name=Mrefloadn W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l70 sig_type=std_logic lab=ref_drain_n}
 C {devices/lab_pin.sym} 220 210 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 180 0 0 {name=l72 sig_type=std_logic lab=ref_drain_n}
 C {devices/lab_pin.sym} 220 180 2 0 {name=l73 sig_type=std_logic lab=vss}
-T {loads at the first stage's current density} 0 240 0 0 0.3 0.3 {}
-T {hold and refresh} 450 -160 0 0 0.3 0.3 {}
+T {diode loads at the first stage density (W = 40 / 2 at 2.5 uA)} 0 240 0 0 0.3 0.3 {}
+T {so the replica VSD matches the pair} 0 270 0 0 0.3 0.3 {}
+T {hold and refresh, Cr = Ch = 1 pF} 450 -160 0 0 0.3 0.3 {}
+T {transmission gates 2 / 0.15 and 4 / 0.35 um, 0.13 Mohm worst at ss_cold 1.1 V} 450 -130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=Chold model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 -30 0 0 {name=l74 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 450 30 0 0 {name=l75 sig_type=std_logic lab=hold_bottom}
@@ -156,6 +159,7 @@ C {devices/lab_pin.sym} 720 280 0 0 {name=l114 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 720 220 0 0 {name=l115 sig_type=std_logic lab=hold_bottom}
 C {devices/lab_pin.sym} 680 250 0 0 {name=l116 sig_type=std_logic lab=precharge}
 C {devices/lab_pin.sym} 720 250 2 0 {name=l117 sig_type=std_logic lab=vdd}
+T {Mlink wide, under 10 kohm at the tail level, so the CM loop pole stays high} 600 320 0 0 0.3 0.3 {}
 T {output CM correction} 450 310 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 450 0 0 {name=C3p model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 420 0 0 {name=l118 sig_type=std_logic lab=cmfb}
@@ -175,79 +179,76 @@ C {devices/lab_pin.sym} 850 480 0 0 {name=l127 sig_type=std_logic lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 450 0 0 {name=C4u4 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 950 420 0 0 {name=l128 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 950 480 0 0 {name=l129 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 450 0 0 {name=C4u5 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1050 420 0 0 {name=l130 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1050 480 0 0 {name=l131 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 450 0 0 {name=C4u6 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1150 420 0 0 {name=l132 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1150 480 0 0 {name=l133 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 450 0 0 {name=C4trim model=cap_mim_m3_1 W=8.1 L=8.1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1250 420 0 0 {name=l134 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1250 480 0 0 {name=l135 sig_type=std_logic lab=plate}
-T {C4 = 6 C3 plus trim for the cmfb shift that the second stage needs at 0.6 V} 450 510 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 450 0 0 {name=C4trim model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1250 420 0 0 {name=l130 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1250 480 0 0 {name=l131 sig_type=std_logic lab=plate}
+T {C3 = 0.1 pF. C4 = 6 C3 would pass no shift, and C4 = 4 C3 + 60 fF gives the 9 mV rise of cmfb that the cascoded second stage needs at 0.6 V} 450 510 0 0 0.3 0.3 {}
+T {set again whenever the second stage changes} 450 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 450 0 0 {name=Mplate_ref W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 420 0 0 {name=l136 sig_type=std_logic lab=plate}
-C {devices/lab_pin.sym} 1420 480 0 0 {name=l137 sig_type=std_logic lab=plate_ref_series}
-C {devices/lab_pin.sym} 1380 450 0 0 {name=l138 sig_type=std_logic lab=ph1}
-C {devices/lab_pin.sym} 1420 450 2 0 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 420 0 0 {name=l132 sig_type=std_logic lab=plate}
+C {devices/lab_pin.sym} 1420 480 0 0 {name=l133 sig_type=std_logic lab=plate_ref_series}
+C {devices/lab_pin.sym} 1380 450 0 0 {name=l134 sig_type=std_logic lab=ph1}
+C {devices/lab_pin.sym} 1420 450 2 0 {name=l135 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 570 0 0 {name=Mplate_ref_enable W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 540 0 0 {name=l140 sig_type=std_logic lab=plate_ref_series}
-C {devices/lab_pin.sym} 1420 600 0 0 {name=l141 sig_type=std_logic lab=vg_ref}
-C {devices/lab_pin.sym} 1380 570 0 0 {name=l142 sig_type=std_logic lab=precharge_b}
-C {devices/lab_pin.sym} 1420 570 2 0 {name=l143 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 540 0 0 {name=l136 sig_type=std_logic lab=plate_ref_series}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l137 sig_type=std_logic lab=vg_ref}
+C {devices/lab_pin.sym} 1380 570 0 0 {name=l138 sig_type=std_logic lab=precharge_b}
+C {devices/lab_pin.sym} 1420 570 2 0 {name=l139 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1550 450 0 0 {name=Mplate_ground W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1570 420 0 0 {name=l144 sig_type=std_logic lab=plate}
-C {devices/lab_pin.sym} 1570 480 0 0 {name=l145 sig_type=std_logic lab=plate_ground_series}
-C {devices/lab_pin.sym} 1530 450 0 0 {name=l146 sig_type=std_logic lab=ph2}
-C {devices/lab_pin.sym} 1570 450 2 0 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1570 420 0 0 {name=l140 sig_type=std_logic lab=plate}
+C {devices/lab_pin.sym} 1570 480 0 0 {name=l141 sig_type=std_logic lab=plate_ground_series}
+C {devices/lab_pin.sym} 1530 450 0 0 {name=l142 sig_type=std_logic lab=ph2}
+C {devices/lab_pin.sym} 1570 450 2 0 {name=l143 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1550 570 0 0 {name=Mplate_ground_enable W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1570 540 0 0 {name=l148 sig_type=std_logic lab=plate_ground_series}
-C {devices/lab_pin.sym} 1570 600 0 0 {name=l149 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1530 570 0 0 {name=l150 sig_type=std_logic lab=precharge_b}
-C {devices/lab_pin.sym} 1570 570 2 0 {name=l151 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1570 540 0 0 {name=l144 sig_type=std_logic lab=plate_ground_series}
+C {devices/lab_pin.sym} 1570 600 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1530 570 0 0 {name=l146 sig_type=std_logic lab=precharge_b}
+C {devices/lab_pin.sym} 1570 570 2 0 {name=l147 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 450 0 0 {name=Mplate_preset W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 420 0 0 {name=l152 sig_type=std_logic lab=plate}
-C {devices/lab_pin.sym} 1720 480 0 0 {name=l153 sig_type=std_logic lab=plate_preset}
-C {devices/lab_pin.sym} 1680 450 0 0 {name=l154 sig_type=std_logic lab=precharge}
-C {devices/lab_pin.sym} 1720 450 2 0 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 420 0 0 {name=l148 sig_type=std_logic lab=plate}
+C {devices/lab_pin.sym} 1720 480 0 0 {name=l149 sig_type=std_logic lab=plate_preset}
+C {devices/lab_pin.sym} 1680 450 0 0 {name=l150 sig_type=std_logic lab=precharge}
+C {devices/lab_pin.sym} 1720 450 2 0 {name=l151 sig_type=std_logic lab=vss}
 T {power-up precharge} 450 660 0 0 0.3 0.3 {}
+T {Chold is set to pbias - tail_ref off line, through Mlink, so the opamp tail cannot pull tail_ref} 450 690 0 0 0.3 0.3 {}
+T {outputs clamped to vss and plate at vcm / 3: 2 C3 x 0.15 V is close to C4 x 0.05 V, so cmfb keeps its reset charge at release} 450 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 750 0 0 {name=Mprecharge_invp W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 470 780 0 0 {name=l156 sig_type=std_logic lab=precharge_b}
-C {devices/lab_pin.sym} 470 720 0 0 {name=l157 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 430 750 0 0 {name=l158 sig_type=std_logic lab=precharge}
-C {devices/lab_pin.sym} 470 750 2 0 {name=l159 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 470 780 0 0 {name=l152 sig_type=std_logic lab=precharge_b}
+C {devices/lab_pin.sym} 470 720 0 0 {name=l153 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 430 750 0 0 {name=l154 sig_type=std_logic lab=precharge}
+C {devices/lab_pin.sym} 470 750 2 0 {name=l155 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 450 850 0 0 {name=Mprecharge_invn W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 470 820 0 0 {name=l160 sig_type=std_logic lab=precharge_b}
-C {devices/lab_pin.sym} 470 880 0 0 {name=l161 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 430 850 0 0 {name=l162 sig_type=std_logic lab=precharge}
-C {devices/lab_pin.sym} 470 850 2 0 {name=l163 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 470 820 0 0 {name=l156 sig_type=std_logic lab=precharge_b}
+C {devices/lab_pin.sym} 470 880 0 0 {name=l157 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 430 850 0 0 {name=l158 sig_type=std_logic lab=precharge}
+C {devices/lab_pin.sym} 470 850 2 0 {name=l159 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 800 0 0 {name=Mprecharge_cmfbn W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 670 770 0 0 {name=l164 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 670 830 0 0 {name=l165 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 630 800 0 0 {name=l166 sig_type=std_logic lab=precharge}
-C {devices/lab_pin.sym} 670 800 2 0 {name=l167 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 670 770 0 0 {name=l160 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 670 830 0 0 {name=l161 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 630 800 0 0 {name=l162 sig_type=std_logic lab=precharge}
+C {devices/lab_pin.sym} 670 800 2 0 {name=l163 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 800 0 0 {name=Mprecharge_cmfbp W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 770 830 0 0 {name=l168 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 770 770 0 0 {name=l169 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 730 800 0 0 {name=l170 sig_type=std_logic lab=precharge_b}
-C {devices/lab_pin.sym} 770 800 2 0 {name=l171 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 770 830 0 0 {name=l164 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 770 770 0 0 {name=l165 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 730 800 0 0 {name=l166 sig_type=std_logic lab=precharge_b}
+C {devices/lab_pin.sym} 770 800 2 0 {name=l167 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 800 0 0 {name=Mprecharge_holdn W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 770 0 0 {name=l172 sig_type=std_logic lab=hold_bottom}
-C {devices/lab_pin.sym} 920 830 0 0 {name=l173 sig_type=std_logic lab=tail_ref}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l174 sig_type=std_logic lab=precharge}
-C {devices/lab_pin.sym} 920 800 2 0 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 770 0 0 {name=l168 sig_type=std_logic lab=hold_bottom}
+C {devices/lab_pin.sym} 920 830 0 0 {name=l169 sig_type=std_logic lab=tail_ref}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l170 sig_type=std_logic lab=precharge}
+C {devices/lab_pin.sym} 920 800 2 0 {name=l171 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 800 0 0 {name=Mprecharge_holdp W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 830 0 0 {name=l176 sig_type=std_logic lab=tail_ref}
-C {devices/lab_pin.sym} 1020 770 0 0 {name=l177 sig_type=std_logic lab=hold_bottom}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l178 sig_type=std_logic lab=precharge_b}
-C {devices/lab_pin.sym} 1020 800 2 0 {name=l179 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 830 0 0 {name=l172 sig_type=std_logic lab=tail_ref}
+C {devices/lab_pin.sym} 1020 770 0 0 {name=l173 sig_type=std_logic lab=hold_bottom}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l174 sig_type=std_logic lab=precharge_b}
+C {devices/lab_pin.sym} 1020 800 2 0 {name=l175 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 800 0 0 {name=Mclampp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1170 770 0 0 {name=l180 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1170 830 0 0 {name=l181 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1130 800 0 0 {name=l182 sig_type=std_logic lab=precharge}
-C {devices/lab_pin.sym} 1170 800 2 0 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1170 770 0 0 {name=l176 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1170 830 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1130 800 0 0 {name=l178 sig_type=std_logic lab=precharge}
+C {devices/lab_pin.sym} 1170 800 2 0 {name=l179 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=Mclampn W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 770 0 0 {name=l184 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1320 830 0 0 {name=l185 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 800 0 0 {name=l186 sig_type=std_logic lab=precharge}
-C {devices/lab_pin.sym} 1320 800 2 0 {name=l187 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 770 0 0 {name=l180 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1320 830 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l182 sig_type=std_logic lab=precharge}
+C {devices/lab_pin.sym} 1320 800 2 0 {name=l183 sig_type=std_logic lab=vss}

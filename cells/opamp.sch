@@ -254,10 +254,11 @@ C {devices/lab_pin.sym} 1160 -440 0 0 {name=l50 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l51 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1200 -440 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {loads set their own output CM} 0 -240 0 0 0.4 0.4 {}
+T {W/L of 20 keeps the load VGS low, for pair VSD at ff_hot} 0 -210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=MLP
-L=4
-W=15
-nf=5
+L=2
+W=40
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -273,9 +274,9 @@ C {devices/lab_pin.sym} -20 -120 0 0 {name=l54 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -120 0 0 {name=MLN
-L=4
-W=15
-nf=5
+L=2
+W=40
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -291,7 +292,7 @@ C {devices/lab_pin.sym} 180 -120 0 0 {name=l58 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 220 -90 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -120 0 0 {name=RCP
-L=2000
+L=3000
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -299,14 +300,14 @@ C {devices/lab_pin.sym} 400 -150 0 0 {name=l61 sig_type=std_logic lab=firstp}
 C {devices/lab_pin.sym} 400 -90 0 0 {name=l62 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 -120 0 0 {name=RCN
-L=2000
+L=3000
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 560 -150 0 0 {name=l64 sig_type=std_logic lab=firstn}
 C {devices/lab_pin.sym} 560 -90 0 0 {name=l65 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 540 -120 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {2 Mohm each, CM sense only} 0 -30 0 0 0.3 0.3 {}
+T {2.8 Mohm each, CM sense only} 0 -30 0 0 0.3 0.3 {}
 T {output sources, six bias units a side} 1400 -860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -760 0 0 {name=MSP1
 L=3
@@ -524,12 +525,14 @@ C {devices/lab_pin.sym} 2220 -530 0 0 {name=l111 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2180 -560 0 0 {name=l112 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2220 -590 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 -560 0 0 {name=l114 sig_type=std_logic lab=vdd}
-T {common source, 12/5 of the load for 6 uA} 1400 -360 0 0 0.4 0.4 {}
-T {L = 4 um, longer raises A2cm but costs pair VSD at ff_hot} 1400 -330 0 0 0.3 0.3 {}
+T {cascoded common source, 13/5 of the load} 1400 -360 0 0 0.4 0.4 {}
+T {13/5 rather than 12/5 gives 6 uA at the lower drain voltage under the cascode} 1400 -330 0 0 0.3 0.3 {}
+T {The cascode gates sit on the tail, which tracks the pair VSG and so leaves 0.18 to 0.28 V on the lower device in amplify.} 1400 -300 0 0 0.3 0.3 {}
+T {In reset the output is at 0.15 V and the cascode simply closes.} 1400 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -220 0 0 {name=MNP
-L=4
-W=36
-nf=12
+L=2
+W=104
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -540,14 +543,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -250 0 0 {name=l115 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1420 -250 0 0 {name=l115 sig_type=std_logic lab=cascp}
 C {devices/lab_pin.sym} 1380 -220 0 0 {name=l116 sig_type=std_logic lab=firstp}
 C {devices/lab_pin.sym} 1420 -190 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -220 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -220 0 0 {name=MNN
-L=4
-W=36
-nf=12
+L=2
+W=104
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -558,10 +561,46 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -250 0 0 {name=l119 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1620 -250 0 0 {name=l119 sig_type=std_logic lab=cascn}
 C {devices/lab_pin.sym} 1580 -220 0 0 {name=l120 sig_type=std_logic lab=firstn}
 C {devices/lab_pin.sym} 1620 -190 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -220 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -220 0 0 {name=MCP
+L=1
+W=40
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -250 0 0 {name=l145 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1780 -220 0 0 {name=l146 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1820 -190 0 0 {name=l147 sig_type=std_logic lab=cascp}
+C {devices/lab_pin.sym} 1820 -220 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -220 0 0 {name=MCN
+L=1
+W=40
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -250 0 0 {name=l149 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1980 -220 0 0 {name=l150 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2020 -190 0 0 {name=l151 sig_type=std_logic lab=cascn}
+C {devices/lab_pin.sym} 2020 -220 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {Miller compensation} 0 120 0 0 0.4 0.4 {}
 T {Rz about 3/gm2, a LHP zero in both phases} 0 150 0 0 0.3 0.3 {}
 T {Cx joins in reset through a switch at the output, which sits at 0.15 V} 0 175 0 0 0.3 0.3 {}

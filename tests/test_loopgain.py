@@ -90,8 +90,9 @@ def loops(folder, cm_amplify_p2, cm_reset_p2):
     write(folder, "loop_reset_cm.dat", *probe(amplifier(a0=50, p2=cm_reset_p2))[:3])
 
 
-def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, str(folder)], capture_output=True, text=True)
+def run(folder, feedback="0.2"):
+    result = subprocess.run([sys.executable, SCRIPT, str(folder), "--dc-feedback", feedback],
+                            capture_output=True, text=True)
     return result.returncode, dict(line.split(" = ") for line in result.stdout.splitlines()), result.stderr
 
 
@@ -109,11 +110,19 @@ def test_worst_common_mode_margin_in_both_orders(tmp_path):
     assert float(fig_first["pm_cm_deg"]) == pytest.approx(reference_margin(slow), abs=0.5)
 
 
-def test_low_frequency_gain_in_db(tmp_path):
+def test_open_loop_gain_from_the_amplify_loops(tmp_path):
+    # loop gains of 2000 and 50 at a feedback factor of 0.2
     loops(tmp_path, 1e7, 1e7)
     _, result, _ = run(tmp_path)
     assert float(result["dc_gain_db"]) == pytest.approx(80.0, abs=0.1)
-    assert float(result["cm_gain_db"]) == pytest.approx(20 * np.log10(50), abs=0.1)
+    assert float(result["cm_gain_db"]) == pytest.approx(20 * np.log10(250), abs=0.1)
+
+
+def test_feedback_factor_out_of_range_fails(tmp_path):
+    loops(tmp_path, 1e7, 1e7)
+    code, _, error = run(tmp_path, feedback="5")
+    assert code != 0
+    assert "feedback factor" in error
 
 
 def test_missing_loop_fails(tmp_path):

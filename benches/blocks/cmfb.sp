@@ -121,8 +121,8 @@ meas tran vid_minus find vid at=47.46u
 let gain_error_pct = 100 * ((vod_plus - vod_minus) / (2 * (vid_plus - vid_minus)) - 1)
 echo "gain_error_pct = $&gain_error_pct"
 
-* ready: end of the first reset window after the last one in which vg is more than 5 mV off;
-* a stage still off in the last window prints the whole 45 us after the ramp
+* ready: the first good reset comes one period after the last bad window, and counted from
+* the end of the 5 us ramp that is the crossing time itself; still bad at the end prints 45 us
 meas tran t_last_bad when v(vgerr)=5m cross=last
 meas tran vgerr_last max v(vgerr) from=47.3u to=47.5u
 let t_ready_us = 1e6 * t_last_bad

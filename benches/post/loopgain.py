@@ -69,7 +69,11 @@ def margin(frequency, gain):
     return 180.0 + crossing_phase, 10 ** x
 
 
-def figures(folder):
+def figures(folder, dc_feedback):
+    """Margins of the four loops; open-loop gains from the amplify loops at the lowest
+    frequency, where the feedback factor is dc_feedback."""
+    if not 0 < dc_feedback <= 1:
+        raise WaveError(f"feedback factor {dc_feedback} is not in (0, 1]")
     gains = {}
     for name, filename in LOOPS.items():
         frequency, va, vb, ia = read_probe(os.path.join(folder, filename))
@@ -81,17 +85,19 @@ def figures(folder):
         "pm_cm_deg": min(pm["amplify_cm"][0], pm["reset_cm"][0]),
         "ugf_amplify_mhz": pm["amplify_dm"][1] / 1e6,
         "ugf_reset_mhz": pm["reset_dm"][1] / 1e6,
-        "dc_gain_db": 20 * np.log10(np.abs(gains["reset_dm"][1][0])),
-        "cm_gain_db": 20 * np.log10(np.abs(gains["reset_cm"][1][0])),
+        "dc_gain_db": 20 * np.log10(np.abs(gains["amplify_dm"][1][0]) / dc_feedback),
+        "cm_gain_db": 20 * np.log10(np.abs(gains["amplify_cm"][1][0]) / dc_feedback),
     }
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--dc-feedback", type=float, required=True,
+                        help="feedback factor of the DC paths across the sampling capacitors")
     args = parser.parse_args()
     try:
-        result = figures(args.folder)
+        result = figures(args.folder, args.dc_feedback)
     except WaveError as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
