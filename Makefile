@@ -9,9 +9,9 @@ CELLS := bias opamp cmfb sampler divider mux clockgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := function step stability startup sfdr leak hold muxread
+TYPICAL := function step stability startup sfdr noise leak hold muxread
 
-.PHONY: all netlist test unit signoff typical clean
+.PHONY: all netlist test unit signoff typical clean FORCE
 
 all: netlist
 
@@ -39,10 +39,20 @@ signoff: netlist
 
 test: netlist unit signoff
 
-# Main job: the stage testbenches at the typical corner, then the results table
-typical: netlist
-	@for bench in $(TYPICAL); do signoff sim signoff/stage.toml $$bench --corner tt || exit 1; done
-	@cat build/signoff/stage.sim.*/spec/table.md 2>/dev/null || true
+# Main job: the stage testbenches at the typical corner, then one results table
+TABLES := $(TYPICAL:%=build/signoff/stage.sim.%/spec/table.md)
+
+typical: $(TABLES)
+	@echo
+	@head -n 2 $(firstword $(TABLES))
+	@for table in $(TABLES); do tail -n +3 $$table; done
+
+build/signoff/stage.sim.%/spec/table.md: $(NETLISTS) FORCE
+	@mkdir -p build/signoff
+	signoff sim signoff/stage.toml $* --corner tt --samples 0 > build/signoff/stage.sim.$*.log 2>&1 \
+	  || (cat build/signoff/stage.sim.$*.log; exit 1)
+
+FORCE:
 
 clean:
 	rm -rf build

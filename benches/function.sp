@@ -21,25 +21,26 @@ vpre pre 0 pwl(0 0 5u {vdd} 15u {vdd} 15.002u 0)
 * Clock: amplify from 7.5 us + 5k us, reset from 10 us + 5k us
 vclk clk 0 pulse(0 {vdd} 7.5u 2n 2n {2.5u - 2n} 5u)
 
-* Staircase, a level a period, changed at the start of amplify
+* Staircase, a level a period, changed at the start of reset so that the input is
+* steady when ph1e samples it
 vsigp sigp 0 pwl(0 {vicm}
-+ 32.5u {vicm} 32.502u {vicm + v0/2}
-+ 37.5u {vicm + v0/2} 37.502u {vicm + v1/2}
-+ 42.5u {vicm + v1/2} 42.502u {vicm + v2/2}
-+ 47.5u {vicm + v2/2} 47.502u {vicm + v3/2}
-+ 52.5u {vicm + v3/2} 52.502u {vicm + v4/2}
-+ 57.5u {vicm + v4/2} 57.502u {vicm + v5/2}
-+ 62.5u {vicm + v5/2} 62.502u {vicm + v6/2}
-+ 67.5u {vicm + v6/2} 67.502u {vicm + v7/2})
++ 35u {vicm} 35.002u {vicm + v0/2}
++ 40u {vicm + v0/2} 40.002u {vicm + v1/2}
++ 45u {vicm + v1/2} 45.002u {vicm + v2/2}
++ 50u {vicm + v2/2} 50.002u {vicm + v3/2}
++ 55u {vicm + v3/2} 55.002u {vicm + v4/2}
++ 60u {vicm + v4/2} 60.002u {vicm + v5/2}
++ 65u {vicm + v5/2} 65.002u {vicm + v6/2}
++ 70u {vicm + v6/2} 70.002u {vicm + v7/2})
 vsign sign 0 pwl(0 {vicm}
-+ 32.5u {vicm} 32.502u {vicm - v0/2}
-+ 37.5u {vicm - v0/2} 37.502u {vicm - v1/2}
-+ 42.5u {vicm - v1/2} 42.502u {vicm - v2/2}
-+ 47.5u {vicm - v2/2} 47.502u {vicm - v3/2}
-+ 52.5u {vicm - v3/2} 52.502u {vicm - v4/2}
-+ 57.5u {vicm - v4/2} 57.502u {vicm - v5/2}
-+ 62.5u {vicm - v5/2} 62.502u {vicm - v6/2}
-+ 67.5u {vicm - v6/2} 67.502u {vicm - v7/2})
++ 35u {vicm} 35.002u {vicm - v0/2}
++ 40u {vicm - v0/2} 40.002u {vicm - v1/2}
++ 45u {vicm - v1/2} 45.002u {vicm - v2/2}
++ 50u {vicm - v2/2} 50.002u {vicm - v3/2}
++ 55u {vicm - v3/2} 55.002u {vicm - v4/2}
++ 60u {vicm - v4/2} 60.002u {vicm - v5/2}
++ 65u {vicm - v5/2} 65.002u {vicm - v6/2}
++ 70u {vicm - v6/2} 70.002u {vicm - v7/2})
 vvcm vcmsrc 0 {vicm}
 
 xh vdd 0 sigp sign vcmsrc clk 0 0 pre 0 0 0 0 outp outn atest inp inn harness

@@ -32,13 +32,39 @@ if bias_end > 0.01
 end
 print t_startup_us
 
-* Stage ready: virtual-ground common mode within 5 mV of vg_ref for good
+* Stage ready: virtual-ground common mode within 5 mV of vg_ref at the end of every
+* reset phase from then on. The virtual grounds jump at each phase change, so only the
+* ends of reset count.
 let vg_error = abs((v(xh.xstage.vgp) + v(xh.xstage.vgn))/2 - v(xh.xstage.xcmfb.vg_ref))
-meas tran ready_last when vg_error=5m fall=last
-meas tran ready_end find vg_error at=59.9u
-let t_ready_us = (ready_last - 5u) * 1e6
-if ready_end > 5m
-  let t_ready_us = 1000
+meas tran e0 find vg_error at=12.49u
+meas tran e1 find vg_error at=17.49u
+meas tran e2 find vg_error at=22.49u
+meas tran e3 find vg_error at=27.49u
+meas tran e4 find vg_error at=32.49u
+meas tran e5 find vg_error at=37.49u
+meas tran e6 find vg_error at=42.49u
+meas tran e7 find vg_error at=47.49u
+meas tran e8 find vg_error at=52.49u
+meas tran e9 find vg_error at=57.49u
+let errors = vector(10)
+let errors[0] = e0
+let errors[1] = e1
+let errors[2] = e2
+let errors[3] = e3
+let errors[4] = e4
+let errors[5] = e5
+let errors[6] = e6
+let errors[7] = e7
+let errors[8] = e8
+let errors[9] = e9
+let t_ready_us = 1000
+let k = 9
+while k >= 0
+  if errors[$&k] > 5m
+    break
+  end
+  let t_ready_us = 12.49 + 5*k - 5
+  let k = k - 1
 end
 print t_ready_us
 .endc

@@ -21,17 +21,18 @@ vclk clk 0 pwl(0 0 7.5u 0 7.502u {vdd} 10u {vdd} 10.002u 0 12.5u 0 12.502u {vdd}
 + 65u {vdd} 65.002u 0 67.5u 0 67.502u {vdd} 77.5u {vdd} 77.502u 0 80u 0 80.002u {vdd}
 + 90u {vdd} 90.002u 0)
 
-* Plus and minus full scale, changed at the start of amplify
-vsigp sigp 0 pwl(0 {vicm} 32.5u {vicm} 32.502u {vicm + fs/2}
-+ 37.5u {vicm + fs/2} 37.502u {vicm - fs/2} 42.5u {vicm - fs/2} 42.502u {vicm + fs/2}
-+ 47.5u {vicm + fs/2} 47.502u {vicm - fs/2} 52.5u {vicm - fs/2} 52.502u {vicm + fs/2}
-+ 57.5u {vicm + fs/2} 57.502u {vicm - fs/2} 62.5u {vicm - fs/2} 62.502u {vicm + fs/2}
-+ 67.5u {vicm + fs/2} 67.502u {vicm - fs/2})
-vsign sign 0 pwl(0 {vicm} 32.5u {vicm} 32.502u {vicm - fs/2}
-+ 37.5u {vicm - fs/2} 37.502u {vicm + fs/2} 42.5u {vicm + fs/2} 42.502u {vicm - fs/2}
-+ 47.5u {vicm - fs/2} 47.502u {vicm + fs/2} 52.5u {vicm + fs/2} 52.502u {vicm - fs/2}
-+ 57.5u {vicm - fs/2} 57.502u {vicm + fs/2} 62.5u {vicm + fs/2} 62.502u {vicm - fs/2}
-+ 67.5u {vicm - fs/2} 67.502u {vicm + fs/2})
+* Plus and minus full scale, changed at the start of reset so that the input is
+* steady when ph1e samples it, some tens of ns after the clock edge
+vsigp sigp 0 pwl(0 {vicm} 35u {vicm} 35.002u {vicm + fs/2}
++ 40u {vicm + fs/2} 40.002u {vicm - fs/2} 45u {vicm - fs/2} 45.002u {vicm + fs/2}
++ 50u {vicm + fs/2} 50.002u {vicm - fs/2} 55u {vicm - fs/2} 55.002u {vicm + fs/2}
++ 60u {vicm + fs/2} 60.002u {vicm - fs/2} 65u {vicm - fs/2} 65.002u {vicm + fs/2}
++ 77.5u {vicm + fs/2} 77.502u {vicm - fs/2})
+vsign sign 0 pwl(0 {vicm} 35u {vicm} 35.002u {vicm - fs/2}
++ 40u {vicm - fs/2} 40.002u {vicm + fs/2} 45u {vicm + fs/2} 45.002u {vicm - fs/2}
++ 50u {vicm - fs/2} 50.002u {vicm + fs/2} 55u {vicm + fs/2} 55.002u {vicm - fs/2}
++ 60u {vicm - fs/2} 60.002u {vicm + fs/2} 65u {vicm + fs/2} 65.002u {vicm - fs/2}
++ 77.5u {vicm - fs/2} 77.502u {vicm + fs/2})
 vvcm vcmsrc 0 {vicm}
 
 xh vdd 0 sigp sign vcmsrc clk 0 0 pre 0 0 0 0 outp outn atest inp inn harness

@@ -179,10 +179,11 @@ C {devices/lab_pin.sym} 850 480 0 0 {name=l127 sig_type=std_logic lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 450 0 0 {name=C4u4 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 950 420 0 0 {name=l128 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 950 480 0 0 {name=l129 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 450 0 0 {name=C4trim model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 450 0 0 {name=C4trim model=cap_mim_m3_1 W=6.1 L=6.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 420 0 0 {name=l130 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1250 480 0 0 {name=l131 sig_type=std_logic lab=plate}
-T {C3 = 0.1 pF. C4 = 6 C3 would pass no shift, and C4 = 4 C3 + 60 fF gives the 9 mV rise of cmfb that the cascoded second stage needs at 0.6 V} 450 510 0 0 0.3 0.3 {}
+T {C3 = 0.1 pF. C4 = 6 C3 would pass no shift, and C4 = 4 C3 + 80 fF gives the 9 mV rise of cmfb that the cascoded second stage needs at 0.6 V} 450 510 0 0 0.3 0.3 {}
+T {The trim leaves the output CM about 7 mV high at tt on purpose. The CM loop is still ringing when amplify ends, and at ff it ends about 35 mV lower.} 450 525 0 0 0.3 0.3 {}
 T {set again whenever the second stage changes} 450 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 450 0 0 {name=Mplate_ref W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l132 sig_type=std_logic lab=plate}

@@ -525,14 +525,14 @@ C {devices/lab_pin.sym} 2220 -530 0 0 {name=l111 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2180 -560 0 0 {name=l112 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2220 -590 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 -560 0 0 {name=l114 sig_type=std_logic lab=vdd}
-T {cascoded common source, 13/5 of the load} 1400 -360 0 0 0.4 0.4 {}
-T {13/5 rather than 12/5 gives 6 uA at the lower drain voltage under the cascode} 1400 -330 0 0 0.3 0.3 {}
+T {cascoded common source, 12/5 of the load for 6 uA} 1400 -360 0 0 0.4 0.4 {}
+T {Keep the ratio at 12/5. A stronger device balances with cmfb below pbias, and the VG-CMFB turns that into a low virtual ground in reset.} 1400 -330 0 0 0.3 0.3 {}
 T {The cascode gates sit on the tail, which tracks the pair VSG and so leaves 0.18 to 0.28 V on the lower device in amplify.} 1400 -300 0 0 0.3 0.3 {}
 T {In reset the output is at 0.15 V and the cascode simply closes.} 1400 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -220 0 0 {name=MNP
 L=2
-W=104
-nf=26
+W=96
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -549,8 +549,8 @@ C {devices/lab_pin.sym} 1420 -190 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -220 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -220 0 0 {name=MNN
 L=2
-W=104
-nf=26
+W=96
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
