@@ -13,3 +13,7 @@ at ff_hot. The residual shift of `cmfb` that balances the second stage is -1.0 m
 and +5.4 mV at 0.15 V output (tt), so the phases differ by about 6.4 mV.
 
 Shown by `signoff sim signoff/stage.toml blk_opamp` at every corner (cm_gain_db, pair_vsd_mv).
+
+The cascoded second stage described in opamp-dc-gain.rst also fixed this. Its output resistance
+no longer depends on the nfet's short Early voltage, and the block testbench gives 40.3 to
+44.6 dB of A2cm over the five corners with the pfet_01v8_lvt bias unit.

@@ -13,3 +13,7 @@ about 3.5 dB in a scratch run, so the unit's length would have to be chosen toge
 
 Shown by the `pbias` level of the bench fixture at ss_cold and ss_hot, from an operating point of
 benches/blocks/opamp.sp run through signoff's corner headers.
+
+The bias unit is now a pfet_01v8_lvt of the same size, and every PMOS current source of the
+stage uses it. The A2cm it costs was won back by the cascode of the second stage
+(opamp-cm-gain.rst).
