@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import WaveError, high_windows, read_waves, value_at  # noqa: E402
+from waves import WaveError, high_windows, read_waves, report, value_at  # noqa: E402
 
 POINTS = 64
 SIGNAL_BIN = 7
@@ -47,16 +47,8 @@ def main():
     parser.add_argument("table", nargs="?", default=None)
     args = parser.parse_args()
     path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sfdr.dat")
-    try:
-        samples = output_samples(read_waves(path, ["v(clk)", "v(outp)", "v(outn)"]))
-        figures = spectrum_figures(samples)
-    except WaveError as error:
-        print(f"fft: {error}", file=sys.stderr)
-        return 1
-    print(f"sfdr_db = {figures['sfdr_db']:.4g}")
-    print(f"vpp_out = {figures['vpp_out']:.4g}")
-    print(f"spur_bin = {figures['spur_bin']}")
-    return 0
+    columns = ["v(clk)", "v(outp)", "v(outn)"]
+    return report("fft", lambda: spectrum_figures(output_samples(read_waves(path, columns))))
 
 
 if __name__ == "__main__":

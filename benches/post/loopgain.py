@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import WaveError  # noqa: E402
+from waves import WaveError, read_table, report  # noqa: E402
 
 COLUMNS = ["frequency", "va_re", "va_im", "vb_re", "vb_im", "ia_re", "ia_im"]
 LOOPS = {"amplify_dm": "loop_amplify_dm.dat", "amplify_cm": "loop_amplify_cm.dat",
@@ -16,22 +16,9 @@ LOOPS = {"amplify_dm": "loop_amplify_dm.dat", "amplify_cm": "loop_amplify_cm.dat
 
 def read_probe(path):
     """Frequency and complex probe quantities of one loop."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise WaveError(f"{path}: {error.strerror}") from None
+    header, table = read_table(path, "frequency", 10)
     if header != COLUMNS:
         raise WaveError(f"{path}: columns {header}, expected {COLUMNS}")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise WaveError(f"{path}: a value is not a number") from None
-    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != len(COLUMNS):
-        raise WaveError(f"{path}: too few points or ragged rows")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise WaveError(f"{path}: a value is not finite or frequency does not increase")
     frequency = table[:, 0]
     va = table[:, 1] + 1j * table[:, 2]
     vb = table[:, 3] + 1j * table[:, 4]
@@ -96,14 +83,7 @@ def main():
     parser.add_argument("--dc-feedback", type=float, required=True,
                         help="feedback factor of the DC paths across the sampling capacitors")
     args = parser.parse_args()
-    try:
-        result = figures(args.folder, args.dc_feedback)
-    except WaveError as error:
-        print(f"loopgain: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    return report("loopgain", lambda: figures(args.folder, args.dc_feedback))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import WaveError, high_windows, read_waves, value_at  # noqa: E402
+from waves import WaveError, high_windows, read_waves, report, value_at  # noqa: E402
 
 SETTLE_BAND = 0.5e-3     # 0.1% of the 0.5 V step
 TARGET_CM = 0.6
@@ -89,14 +89,7 @@ def main():
     parser.add_argument("table", nargs="?", default=None)
     args = parser.parse_args()
     path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "step.dat")
-    try:
-        figures = step_figures(read_waves(path, COLUMNS))
-    except WaveError as error:
-        print(f"step: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("step", lambda: step_figures(read_waves(path, COLUMNS)))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Reading ngspice waveform tables and finding clock windows."""
 
+import sys
+
 import numpy as np
 
 
@@ -7,16 +9,16 @@ class WaveError(Exception):
     pass
 
 
-def read_waves(path, names):
-    """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
+def read_table(path, scale, minimum):
+    """Header and numbers of a wrdata table whose first column is the sweep variable."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise WaveError(f"{path}: {error.strerror}") from None
-    if not header or header[0] != "time":
-        raise WaveError(f"{path}: no header line starting with 'time'")
+    if not header or header[0] != scale:
+        raise WaveError(f"{path}: no header line starting with '{scale}'")
     width = len(header)
     for number, row in enumerate(rows, start=2):
         if len(row) != width:
@@ -25,12 +27,18 @@ def read_waves(path, names):
         table = np.array(rows, dtype=float).reshape(len(rows), width)
     except ValueError:
         raise WaveError(f"{path}: a value is not a number") from None
-    if len(table) < 2:
-        raise WaveError(f"{path}: fewer than two time points")
+    if len(table) < minimum:
+        raise WaveError(f"{path}: fewer than {minimum} points")
     if not np.all(np.isfinite(table)):
         raise WaveError(f"{path}: a value is not finite")
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise WaveError(f"{path}: time does not increase")
+        raise WaveError(f"{path}: {scale} does not increase")
+    return header, table
+
+
+def read_waves(path, names):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
+    header, table = read_table(path, "time", 2)
     lower = [name.lower() for name in header]
     columns = {"time": table[:, 0]}
     for name in names:
@@ -73,3 +81,15 @@ def value_at(time, signal, instant):
     if instant < time[0] or instant > time[-1]:
         raise WaveError(f"no data at {instant:.4g} s")
     return float(np.interp(instant, time, signal))
+
+
+def report(prefix, compute):
+    """Print the figures that compute() returns as name = value lines; the exit code."""
+    try:
+        figures = compute()
+    except WaveError as error:
+        print(f"{prefix}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
