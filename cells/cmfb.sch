@@ -73,12 +73,13 @@ C {devices/lab_pin.sym} -350 500 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {12 units of 167 kohm, 0.3 uA from vcm} -330 620 0 0 0.3 0.3 {}
 T {no bypass capacitor: the C4 plate draws 0.1 pC a period, which would shift a bypassed vg_ref by 7 mV} -330 650 0 0 0.3 0.3 {}
 T {replica, one input device a side, n-wells on vdd} 0 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=Mreftail W=5.2 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=Mreftail W=4.95 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l54 sig_type=std_logic lab=tail_ref}
 C {devices/lab_pin.sym} 120 -90 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 -60 0 0 {name=l56 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 120 -60 2 0 {name=l57 sig_type=std_logic lab=vdd}
-T {1.25 uA, the pair density, W = 5.2 for the narrow-width loss of W = 5} 150 -80 0 0 0.3 0.3 {}
+T {about 1.2 uA, near the pair density} 150 -80 0 0 0.3 0.3 {}
+T {W = 4.95 centres the held-reset virtual ground between ss_cold (high) and ff_hot (low)} 150 -55 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 60 0 0 {name=Mrefp W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l58 sig_type=std_logic lab=ref_drain_p}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l59 sig_type=std_logic lab=tail_ref}
@@ -179,11 +180,10 @@ C {devices/lab_pin.sym} 850 480 0 0 {name=l127 sig_type=std_logic lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 450 0 0 {name=C4u4 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 950 420 0 0 {name=l128 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 950 480 0 0 {name=l129 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 450 0 0 {name=C4trim model=cap_mim_m3_1 W=6.1 L=6.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 450 0 0 {name=C4trim model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 420 0 0 {name=l130 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1250 480 0 0 {name=l131 sig_type=std_logic lab=plate}
-T {C3 = 0.1 pF. C4 = 6 C3 would pass no shift, and C4 = 4 C3 + 80 fF gives the 9 mV rise of cmfb that the cascoded second stage needs at 0.6 V} 450 510 0 0 0.3 0.3 {}
-T {The trim leaves the output CM about 7 mV high at tt on purpose. The CM loop is still ringing when amplify ends, and at ff it ends about 35 mV lower.} 450 525 0 0 0.3 0.3 {}
+T {C3 = 0.1 pF. C4 = 6 C3 would pass no shift. Four units and the 12.3 um trim (about 7.2 C3) lower cmfb by the few millivolts that the 13/5 second stage needs at 0.6 V.} 450 510 0 0 0.3 0.3 {}
 T {set again whenever the second stage changes} 450 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 450 0 0 {name=Mplate_ref W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l132 sig_type=std_logic lab=plate}

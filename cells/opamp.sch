@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 180 -120 0 0 {name=l58 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 220 -90 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -120 0 0 {name=RCP
-L=3000
+L=1500
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -300,14 +300,15 @@ C {devices/lab_pin.sym} 400 -150 0 0 {name=l61 sig_type=std_logic lab=firstp}
 C {devices/lab_pin.sym} 400 -90 0 0 {name=l62 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 -120 0 0 {name=RCN
-L=3000
+L=1500
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 560 -150 0 0 {name=l64 sig_type=std_logic lab=firstn}
 C {devices/lab_pin.sym} 560 -90 0 0 {name=l65 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 540 -120 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {2.8 Mohm each, CM sense only} 0 -30 0 0 0.3 0.3 {}
+T {1.4 Mohm each, CM sense only} 0 -30 0 0 0.3 0.3 {}
+T {At 2.8 Mohm the load gates were still recovering from the phase change when each phase ended} 0 0 0 0 0.3 0.3 {}
 T {output sources, six bias units a side} 1400 -860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -760 0 0 {name=MSP1
 L=3
@@ -525,14 +526,14 @@ C {devices/lab_pin.sym} 2220 -530 0 0 {name=l111 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2180 -560 0 0 {name=l112 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2220 -590 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 -560 0 0 {name=l114 sig_type=std_logic lab=vdd}
-T {cascoded common source, 12/5 of the load for 6 uA} 1400 -360 0 0 0.4 0.4 {}
-T {Keep the ratio at 12/5. A stronger device balances with cmfb below pbias, and the VG-CMFB turns that into a low virtual ground in reset.} 1400 -330 0 0 0.3 0.3 {}
+T {cascoded common source, 13/5 of the load} 1400 -360 0 0 0.4 0.4 {}
+T {13/5 balances the six sources with cmfb near pbias at the 0.15 V reset level, where the cascode is closed. At 12/5 a held reset needed cmfb 10 mV above pbias, and the virtual grounds sat 11 to 15 mV high.} 1400 -330 0 0 0.3 0.3 {}
 T {The cascode gates sit on the tail, which tracks the pair VSG and so leaves 0.18 to 0.28 V on the lower device in amplify.} 1400 -300 0 0 0.3 0.3 {}
 T {In reset the output is at 0.15 V and the cascode simply closes.} 1400 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -220 0 0 {name=MNP
 L=2
-W=96
-nf=24
+W=104
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -549,8 +550,8 @@ C {devices/lab_pin.sym} 1420 -190 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -220 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -220 0 0 {name=MNN
 L=2
-W=96
-nf=24
+W=104
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

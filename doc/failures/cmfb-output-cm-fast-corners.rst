@@ -8,3 +8,7 @@ The output common mode is not at rest when amplify ends. After each phase change
 The trim unit is now 6.1 um, which raises ``vg`` in amplify by about 1.6 mV and the output common mode by about 8 mV at every corner. The figures are then +7.9 mV at tt, +8.1 (ss_cold), +3.1 (ss_hot), -26.8 (ff_cold) and -23.9 mV (ff_hot). This centres the corners and does not remove the spread. That needs a better-damped CM loop, for example a faster first-stage CM node.
 
 Seen in `signoff sim signoff/stage.toml step` at the four corners, and in scratch copies of that bench that save ``cmfb``, ``tail``, the load gate node and the first-stage outputs.
+
+The ringing itself was later removed by halving the CM sense resistors, and the C4 trim was
+set again for the settled common mode (cmfb-held-reset-vg.rst). The step testbench then reads
+-6.0 to +11.0 mV over the corners.

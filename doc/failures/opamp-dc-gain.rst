@@ -20,7 +20,7 @@ The fix was to give the pair more headroom and the second stage a cascode. The l
 W = 40 um, L = 2 um, which lowers their VGS and raises the pair's VSD to 308 mV at tt and
 239 mV at ff_hot. The second stage went to L = 2 um with an nfet_01v8_lvt cascode (W = 40 um,
 L = 1 um) whose gate sits on ``tail``, which tracks the pair's source and needs no extra bias
-branch. The sense resistors grew to 3000 um of res_high_po_0p35. The block testbench then gives
+branch. The sense resistors grew to 3000 um of res_high_po_0p35, later 1500 um (cmfb-held-reset-vg.rst). The block testbench then gives
 75.8 to 80.0 dB over the five corners, with 70 degrees or more of amplify phase margin. The
 cascode closes when an output falls below about 0.35 V, which costs gain only at the very end
 of the swing and in reset, where the output sits at 0.15 V.
