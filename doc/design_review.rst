@@ -118,7 +118,9 @@ Second review
        67 mV in the state the tester reads.
      - fails production test
      - Precharge only at power-up, from its own pin; the CMFB refresh runs on free-running
-       phases during a held reset.
+       phases during a held reset. The first long-hold run still read 11 to 15 mV, because
+       the second stage balanced away from ``pbias`` at the 0.15 V reset level; the second
+       stage, the CM sense resistors and the replica were resized for it.
      - hold ``hold_vg_error_mv`` (row hold_reset_vg) at every corner
    * - R2-4
      - Reading ``vgp`` through the mux in held amplify dumps the pad's charge onto Cf,

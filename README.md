@@ -32,7 +32,40 @@ High-Speed Reset- and Switched-Opamps, Sections II to IV).
 
 ## Results
 
-FIGURES
+Every figure below is from one run of `signoff run signoff/stage.toml` on 2026-12-19, on
+the schematic netlists with estimated wire loads (no layout is drawn yet). "Worst" is the
+worst over the row's corners (tt, ss_cold, ss_hot, ff_cold, ff_hot, or those the row names)
+and "tt" the typical corner at 1.2 V and 27 C.
+
+| Row | Limit | Worst | Where | tt | Status |
+|---|---|---|---|---|---|
+| function_typical, worst sample error | at most 1 % | 0.044 % | tt | 0.044 % | met |
+| function_corners | at most 1 % | 0.083 % | ss_hot | 0.044 % | met |
+| gain_error | within 0.5 % | -0.164 % | ss_hot | -0.087 % | met |
+| settling, 0.1% of full scale | at most 2.2 us | 1.52 us | ss_cold | 1.09 us | met |
+| settling_1v0 (stretch) | at most 2.2 us | 1.88 us | ss_cold, 1.0 V | 1.76 us | met |
+| output_cm | within 30 mV | +11.0 mV | tt | +11.0 mV | met |
+| output_cm_mismatch, mean and 3 sigma of 20 samples | within 30 mV | 20.2 mV | tt | | met |
+| phase_margin, amplify | at least 55 deg | 72.5 deg | ff_cold | 74.9 deg | met |
+| phase_margin_reset | at least 45 deg | 82.4 deg | ff_cold | 85.1 deg | met |
+| phase_margin_cm | at least 45 deg | 74.5 deg | ff_cold | 77.0 deg | met |
+| startup, bias | at most 20 us | 7.05 us | ss_cold | 0.06 us | met |
+| sfdr | at least 62 dB | 89.2 dB | tt | 89.2 dB | met |
+| noise, input-referred estimate | at most 200 uV | 386.5 uV | ss_hot | | open |
+| supply_current | at most 24 uA | 20.5 uA | tt | 20.5 uA | met |
+| mux_leakage, 70 C | at most 1 nA | 0.51 nA | ff_hot | 0.17 nA | met |
+| hold_reset_vg, after 60 us of held reset | at most 5 mV | 4.44 mV | ss_cold | 0.16 mV | met |
+| hold_reset_readout | at most 1 mV | 0.012 mV | ff_hot | 0.003 mV | met |
+| mux_amplify_vg_read | at most 0.5 mV | 0.12 mV | ss_hot | 0.06 mV | met |
+| model_agreement, logic_bench, flow rows | | | | | not built |
+
+The last three of the stage's rows are the project's own, from the design review. The same
+run printed, without a row: open-loop gain 74.2 to 78.9 dB and A2cm 40.2 to 44.2 dB from
+the stability testbench, the input pair's VSD in reset at least 243 mV (ff_hot), and the
+stage ready (virtual grounds within 5 mV of `vg_ref` at the end of every reset) 12.5 to
+22.5 us after the supply ramp at four corners. At ss_cold the virtual grounds end reset
+6.5 mV from `vg_ref`, so the startup testbench reports the stage as never ready there. The
+noise estimate and the other open items, each with its reason, are in `signoff/pending`.
 
 ## Set-up
 
