@@ -108,9 +108,19 @@ Low-threshold current sources.
   A pfet_01v8 of W = 4 um, L = 3 um needs about 1.15 V of source-gate voltage for 1 uA
   at the typical corner, and at ss and 0 C it cannot carry 1 uA from a 1.1 V supply at
   all. Every PMOS current source is therefore a pfet_01v8_lvt, which needs about 0.6 V
-  at tt and 0.7 V at ss_cold. The lvt source has a lower output resistance, so the
-  second stage's A2cm is about 35 dB rather than the 40 dB the plan asked for, and the
-  O-CMEC branch must supply the nominal step of ``cmfb`` between the phases.
+  at tt and 0.7 V at ss_cold.
+
+Cascoded second stage.
+  The lvt sources have a lower output resistance, and a plain common-source stage at
+  L = 3 um gave only 35 dB of A2cm and 65 dB of open-loop gain. The second stage is an
+  nfet_01v8_lvt at L = 2 um with an lvt cascode whose gate sits on ``tail``. The tail
+  tracks the pair's source-gate voltage, so the cascode needs no bias branch of its own.
+  The loads are wider (W = 40 um, L = 2 um), which lowers their VGS and gives the pair
+  more VSD. The stage then has 74 to 79 dB of open-loop gain and 40 to 44 dB of A2cm over
+  the corners. In reset the output sits at 0.15 V and the cascode closes, which is why
+  the second stage is 13/5 of the load: that ratio balances it with ``cmfb`` close to
+  ``pbias`` at the reset level, so a held reset and a clocked one end at the same
+  virtual-ground level.
 
 No ``ibias_cmfb`` or ``nbias`` load in the core.
   The replica's tail is a PMOS unit on ``pbias`` like the opamp's tail, so the bias cell

@@ -25,8 +25,9 @@ First review
        proportional CM loop turns that into about four times as much output error:
        40 to 52 mV at A2cm = 45.
      - misses output_cm
-     - Second stage at L = 3 um for A2cm of 40 dB or more; C4 sized above 6 C3 so the
-       O-CMEC branch supplies the nominal step.
+     - Second stage cascoded (an lvt cascode biased from ``tail``), which gives A2cm of
+       40 to 44 dB at every corner; C4 at about 7.2 C3 so the O-CMEC branch supplies the
+       nominal step of ``cmfb``.
      - step ``vocm_err_mv`` at every corner and over mismatch; stability ``cm_gain_db``
    * - DR-2
      - With the pair's n-well on its source, pair and load in weak inversion leave the
@@ -51,22 +52,23 @@ First review
      - In reset ``x`` recovers through 193 kOhm into 1.74 pF, leaving 0.08% of the same
        sign as the finite-gain error; at L = 1 um the finite gain alone is 0.57%.
      - misses gain_error at ss_hot
-     - 10 kOhm divider units, L of 3 um on the gain devices.
+     - 10 kOhm divider units; the cascoded second stage and wider loads bring the
+       open-loop gain to 74 dB or more at every corner.
      - step ``gain_error_pct`` at every corner
    * - DR-6
      - The divider ratio moves the output common mode by -2.4 V per unit of r; the source
        and S1 resistance and narrow resistor units each move it by several mV.
      - degrades output_cm
-     - r counts the 1 kOhm source and S1; S1 under 200 Ohm at ss_cold; units 0.69 um
-       wide.
+     - r counts the 1 kOhm source and S1; S1 is 111 Ohm at tt and 135 Ohm at ss_cold;
+       units 0.69 um wide.
      - step ``vocm_err_mv`` at every corner and over mismatch
    * - DR-7
      - With C1 = C2 only the input at the end of reset counts, where an lvt transmission
        gate of W/L 10 leaves half the difference; raised with ``hold_amplify`` the short
        comes too late.
      - blocks the test sequence
-     - ``short_inputs`` rises a reset phase ahead of ``hold_reset`` falling, through a gate
-       that leaves at most 5% at ss_cold.
+     - ``short_inputs`` must rise a reset phase ahead of ``hold_reset`` falling (a rule for
+       the sequencer); the divider's gate leaves 2.9% of the difference at ss_cold.
      - divider block testbench ``short_residue_pct``; the test-mode testbench with the
        sequencer netlist comes with the sequencer and is pending
    * - DR-8
