@@ -42,15 +42,18 @@ def step_figures(waves):
         raise WaveError("fewer than three amplify phases in the record")
     durations = np.array([end - start for start, end in windows])
     normal_length = np.median(durations)
-    normal, stretched = [], []
+    normal, stretched, plus, minus = [], [], [], []
     for start, end in windows:
-        if abs(value_at(time, vid, start - SAMPLE_LEAD)) < FULL_SCALE_MIN:
+        level = value_at(time, vid, start - SAMPLE_LEAD)
+        if abs(level) < FULL_SCALE_MIN:
             continue
-        (stretched if end - start > 1.5 * normal_length else normal).append((start, end))
+        if end - start > 1.5 * normal_length:
+            stretched.append((start, end))
+        else:
+            normal.append((start, end))
+            (plus if level > 0 else minus).append((start, end))
     if not stretched:
         raise WaveError("no stretched amplify phase to take the settling reference from")
-    plus = [w for w in normal if value_at(time, vid, w[0] - SAMPLE_LEAD) > 0]
-    minus = [w for w in normal if value_at(time, vid, w[0] - SAMPLE_LEAD) < 0]
     if not plus or not minus:
         raise WaveError("no settled plus and minus full-scale phases")
 
