@@ -5,7 +5,7 @@ PDK ?= sky130A
 PYTHON ?= /usr/bin/python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := bias opamp cmfb sampler divider mux clockgen
+CELLS := bias opamp cmfb sampler divider mux clockgen vgref
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

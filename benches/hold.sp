@@ -19,7 +19,7 @@ vsel1 sel1 0 pwl(0 0 40u 0 40.002u {vdd})
 
 xh vdd 0 sigp sign vcmsrc clk hold 0 pre 0 en 0 sel1 outp outn atest inp inn harness
 
-.save v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.xcmfb.vg_ref) v(atest) v(outp) v(outn)
+.save v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.vg_ref) v(atest) v(outp) v(outn)
 
 .control
 tran 5n 100u
@@ -28,7 +28,7 @@ let vgcm = (v(xh.xstage.vgp) + v(xh.xstage.vgn))/2
 
 * Virtual ground after the long hold
 meas tran vg_end find vgcm at=89.9u
-meas tran vgref_end find v(xh.xstage.xcmfb.vg_ref) at=89.9u
+meas tran vgref_end find v(xh.xstage.vg_ref) at=89.9u
 let hold_vg_error_mv = 1000*abs(vg_end - vgref_end)
 print hold_vg_error_mv
 

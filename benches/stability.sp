@@ -65,8 +65,8 @@ end
 
 * Input pair headroom in reset, the smaller side
 op
-let vsd_p = v(tail) - v(xopamp.firstp)
-let vsd_n = v(tail) - v(xopamp.firstn)
+let vsd_p = v(tail) - v(xcore.xopamp.firstp)
+let vsd_n = v(tail) - v(xcore.xopamp.firstn)
 let pair_vsd_mv = 1000*(vsd_p + vsd_n - abs(vsd_p - vsd_n))/2
 print pair_vsd_mv
 .endc

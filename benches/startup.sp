@@ -15,7 +15,7 @@ vvcm vcmsrc 0 {vicm}
 
 xh vdd 0 sigp sign vcmsrc clk 0 0 pre 0 0 0 0 outp outn atest inp inn harness
 
-.save v(xh.xstage.pbias) v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.xcmfb.vg_ref) v(vdd)
+.save v(xh.xstage.pbias) v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.vg_ref) v(vdd)
 
 .control
 tran 5n 60u
@@ -35,7 +35,7 @@ print t_startup_us
 * Stage ready: virtual-ground common mode within 5 mV of vg_ref at the end of every
 * reset phase from then on. The virtual grounds jump at each phase change, so only the
 * ends of reset count.
-let vg_error = abs((v(xh.xstage.vgp) + v(xh.xstage.vgn))/2 - v(xh.xstage.xcmfb.vg_ref))
+let vg_error = abs((v(xh.xstage.vgp) + v(xh.xstage.vgn))/2 - v(xh.xstage.vg_ref))
 meas tran e0 find vg_error at=12.49u
 meas tran e1 find vg_error at=17.49u
 meas tran e2 find vg_error at=22.49u

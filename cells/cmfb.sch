@@ -11,7 +11,7 @@ C {devices/iopin.sym} -500 90 0 0 {name=p4 lab=cmfb}
 C {devices/ipin.sym} -500 120 0 0 {name=p5 lab=outp}
 C {devices/ipin.sym} -500 150 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -500 180 0 0 {name=p7 lab=pbias}
-C {devices/ipin.sym} -500 210 0 0 {name=p8 lab=vcm}
+C {devices/ipin.sym} -500 210 0 0 {name=p8 lab=vg_ref}
 C {devices/ipin.sym} -500 240 0 0 {name=p9 lab=precharge}
 C {devices/ipin.sym} -500 270 0 0 {name=p10 lab=ph1}
 C {devices/ipin.sym} -500 300 0 0 {name=p11 lab=ph1b}
@@ -21,57 +21,7 @@ C {devices/ipin.sym} -500 390 0 0 {name=p14 lab=q1}
 C {devices/ipin.sym} -500 420 0 0 {name=p15 lab=q1b}
 C {devices/ipin.sym} -500 450 0 0 {name=p16 lab=q2}
 C {devices/ipin.sym} -500 480 0 0 {name=p17 lab=q2b}
-T {reference divider, vg_ref = vcm / 4, plate_preset = vcm / 3} -330 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} -250 0 0 0 {name=Rref1 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -250 -30 0 0 {name=l18 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} -250 30 0 0 {name=l19 sig_type=std_logic lab=ref11}
-C {devices/lab_pin.sym} -270 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -250 100 0 0 {name=Rref2 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -250 70 0 0 {name=l21 sig_type=std_logic lab=ref11}
-C {devices/lab_pin.sym} -250 130 0 0 {name=l22 sig_type=std_logic lab=ref10}
-C {devices/lab_pin.sym} -270 100 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -250 200 0 0 {name=Rref3 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -250 170 0 0 {name=l24 sig_type=std_logic lab=ref10}
-C {devices/lab_pin.sym} -250 230 0 0 {name=l25 sig_type=std_logic lab=ref9}
-C {devices/lab_pin.sym} -270 200 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -250 300 0 0 {name=Rref4 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -250 270 0 0 {name=l27 sig_type=std_logic lab=ref9}
-C {devices/lab_pin.sym} -250 330 0 0 {name=l28 sig_type=std_logic lab=ref8}
-C {devices/lab_pin.sym} -270 300 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -250 400 0 0 {name=Rref5 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -250 370 0 0 {name=l30 sig_type=std_logic lab=ref8}
-C {devices/lab_pin.sym} -250 430 0 0 {name=l31 sig_type=std_logic lab=ref7}
-C {devices/lab_pin.sym} -270 400 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -250 500 0 0 {name=Rref6 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -250 470 0 0 {name=l33 sig_type=std_logic lab=ref7}
-C {devices/lab_pin.sym} -250 530 0 0 {name=l34 sig_type=std_logic lab=ref6}
-C {devices/lab_pin.sym} -270 500 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -330 0 0 0 {name=Rref7 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -330 -30 0 0 {name=l36 sig_type=std_logic lab=ref6}
-C {devices/lab_pin.sym} -330 30 0 0 {name=l37 sig_type=std_logic lab=ref5}
-C {devices/lab_pin.sym} -350 0 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -330 100 0 0 {name=Rref8 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -330 70 0 0 {name=l39 sig_type=std_logic lab=ref5}
-C {devices/lab_pin.sym} -330 130 0 0 {name=l40 sig_type=std_logic lab=plate_preset}
-C {devices/lab_pin.sym} -350 100 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -330 200 0 0 {name=Rref9 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -330 170 0 0 {name=l42 sig_type=std_logic lab=plate_preset}
-C {devices/lab_pin.sym} -330 230 0 0 {name=l43 sig_type=std_logic lab=vg_ref}
-C {devices/lab_pin.sym} -350 200 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -330 300 0 0 {name=Rref10 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -330 270 0 0 {name=l45 sig_type=std_logic lab=vg_ref}
-C {devices/lab_pin.sym} -330 330 0 0 {name=l46 sig_type=std_logic lab=ref2}
-C {devices/lab_pin.sym} -350 300 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -330 400 0 0 {name=Rref11 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -330 370 0 0 {name=l48 sig_type=std_logic lab=ref2}
-C {devices/lab_pin.sym} -330 430 0 0 {name=l49 sig_type=std_logic lab=ref1}
-C {devices/lab_pin.sym} -350 400 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -330 500 0 0 {name=Rref12 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -330 470 0 0 {name=l51 sig_type=std_logic lab=ref1}
-C {devices/lab_pin.sym} -330 530 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -350 500 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {12 units of 167 kohm, 0.3 uA from vcm} -330 620 0 0 0.3 0.3 {}
-T {no bypass capacitor: the C4 plate draws 0.1 pC a period, which would shift a bypassed vg_ref by 7 mV} -330 650 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -500 510 0 0 {name=p18 lab=plate_preset}
 T {replica, one input device a side, n-wells on vdd} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=Mreftail W=4.95 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l54 sig_type=std_logic lab=tail_ref}
@@ -180,10 +130,16 @@ C {devices/lab_pin.sym} 850 480 0 0 {name=l127 sig_type=std_logic lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 450 0 0 {name=C4u4 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 950 420 0 0 {name=l128 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 950 480 0 0 {name=l129 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 450 0 0 {name=C4trim model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1250 420 0 0 {name=l130 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1250 480 0 0 {name=l131 sig_type=std_logic lab=plate}
-T {C3 = 0.1 pF. C4 = 6 C3 would pass no shift. Four units and the 12.3 um trim (about 7.2 C3) lower cmfb by the few millivolts that the 13/5 second stage needs at 0.6 V.} 450 510 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 450 0 0 {name=C4u5 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 420 0 0 {name=l310 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1050 480 0 0 {name=l311 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 450 0 0 {name=C4u6 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 420 0 0 {name=l312 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1150 480 0 0 {name=l313 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 450 0 0 {name=C4u7 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1250 420 0 0 {name=l314 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1250 480 0 0 {name=l315 sig_type=std_logic lab=plate}
+T {C3 = 0.1 pF. C4 = 6 C3 would pass no shift. Seven units (7 C3) lower cmfb by the few millivolts that the 13/5 second stage needs at 0.6 V. One unit size for C3 and C4, so the ratio holds over process.} 450 510 0 0 0.3 0.3 {}
 T {set again whenever the second stage changes} 450 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 450 0 0 {name=Mplate_ref W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l132 sig_type=std_logic lab=plate}

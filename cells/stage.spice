@@ -6,9 +6,9 @@
 xbias vdd vss pbias nbias bias
 xclockgen vdd vss clk hold_reset hold_amplify ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b clockgen
 xdivider vdd vss inp inn xp xn ph2 short_inputs divider
-xsampler vss vgp vgn outp outn xp xn ph1 ph1e ph2 sampler
-xopamp vdd vss vgp vgn outp outn tail cmfb pbias ph1 ph1b opamp
-xcmfb vdd vss tail cmfb outp outn pbias vcm precharge ph1 ph1b ph2 ph2b q1 q1b q2 q2b cmfb
+xcore vdd vss vgp vgn outp outn outp outn xp xn tail cmfb pbias vg_ref plate_preset
++ precharge ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b core
+xvgref vss vcm vg_ref plate_preset vgref
 xmux vdd vss outp outn vgp vgn atest mux_en mux_sel0 mux_sel1 ph1e mux
 
 * Estimated wire loads

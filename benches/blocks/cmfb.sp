@@ -74,7 +74,9 @@ xs1n footn ph2 0 0 sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=1 ad=8.7 as=8.7 pd
 * core under test
 xsampler 0 vgp vgn outp outn xp xn ph1 ph1e ph2 sampler
 xopamp vdd 0 vgp vgn outp outn tail cmfb pbias ph1 ph1b opamp
-xcmfb vdd_cmfb 0 tail cmfb outp outn pbias vcm precharge ph1 ph1b ph2 ph2b q1 q1b q2 q2b cmfb
+xvgref 0 vcm vg_ref plate_preset vgref
+xcmfb vdd_cmfb 0 tail cmfb outp outn pbias vg_ref precharge ph1 ph1b ph2 ph2b q1 q1b q2 q2b
++ plate_preset cmfb
 
 * 2 pF load a side
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
@@ -82,9 +84,9 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 
 * vg error against vg_ref, looked at over the last 0.1 us before ph1e falls
 vwindow window 0 pulse(0 1 2.36u 1n 1n 0.1u {tper})
-bvgerr vgerr 0 v = abs(0.5 * (v(vgp) + v(vgn)) - v(xcmfb.vg_ref)) * v(window)
+bvgerr vgerr 0 v = abs(0.5 * (v(vgp) + v(vgn)) - v(vg_ref)) * v(window)
 
-.save v(vgp) v(vgn) v(outp) v(outn) v(inp) v(inn) v(xcmfb.vg_ref) v(vgerr) v(cmfb) v(tail) v(pbias) i(vdd) i(vdd_cmfb) i(vcm_src)
+.save v(vgp) v(vgn) v(outp) v(outn) v(inp) v(inn) v(vg_ref) v(vgerr) v(cmfb) v(tail) v(pbias) i(vdd) i(vdd_cmfb) i(vcm_src)
 
 .control
 tran 5n 50u 0 20n
@@ -94,7 +96,7 @@ let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 
 * vg against vg_ref at the end of each phase, offsets in mV
-meas tran vgref_level find v(xcmfb.vg_ref) at=47.44u
+meas tran vgref_level find v(vg_ref) at=47.44u
 meas tran vgcm_reset find vgcm at=47.44u
 meas tran vgcm_amplify find vgcm at=49.96u
 let vg_reset_mv = 1000 * (vgcm_reset - vgref_level)
