@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import os
 
 import pytest
@@ -9,47 +10,189 @@ noise = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(noise)
 CASES = os.path.join(ROOT, "tests", "cases")
 
+UNIT = 1.2573e-12
+MIM = "sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5"
 
-def read(name):
-    with open(os.path.join(CASES, name)) as handle:
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def read_log(name):
+    with open(case(name)) as handle:
         return handle.read()
 
 
-def test_sampling_noise_of_the_planned_capacitors():
-    values = {"c_feedback": 0.75e-12, "c_input": 1.5e-12, "c_other": 1.5e-12,
-              "vn_reset": 0.0, "vn_amplify": 0.0}
-    total, ktc, reset, amplify = noise.estimate(values, 343.15)
-    assert ktc * 1e6 == pytest.approx(112.4, abs=0.5)
-    assert total == pytest.approx(ktc)
+def leaves_of(name):
+    return noise.read_netlists([case(name)]).flatten()
 
 
-def test_phase_noise_is_referred_to_the_input():
-    values = {"c_feedback": 0.75e-12, "c_input": 1.5e-12, "c_other": 1.5e-12,
-              "vn_reset": 20e-6, "vn_amplify": 100e-6}
-    total, ktc, reset, amplify = noise.estimate(values, 343.15)
-    assert reset == pytest.approx(20e-6 * 4 / 2)
-    assert amplify == pytest.approx(50e-6)
-    assert total == pytest.approx((ktc ** 2 + 40e-6 ** 2 + 50e-6 ** 2) ** 0.5)
+def unit_values(leaves):
+    """Capacitors on the virtual grounds with each kit unit taken as UNIT times its m."""
+    found = noise.virtual_ground_capacitors(leaves)
+    measured = {}
+    for members in found.values():
+        for leaf, _ in members:
+            if leaf.kind == "x":
+                multiplier = float(dict(value.split("=") for value in leaf.values)["m"])
+                measured[noise.kit_key(leaf)] = UNIT * multiplier
+    return noise.capacitor_values(found, measured)
 
 
-def test_capacitor_roles_from_a_netlist():
-    roles = noise.groups(noise.sampler_capacitors(read("noise_sampler.spice")))
-    assert len(roles["feedback"]) == 1
-    assert len(roles["input"]) == 2
-    assert len(roles["other"]) == 2
-    assert roles["feedback"][0] == (19.2, 19.2, 1.0)
+# Known answer
+
+def test_sampled_switch_noise_is_kt_over_c(tmp_path):
+    # An RC network at one temperature holds kT C of charge noise on a node with C to
+    # every neighbour, whatever the resistors: here C1 + C2 + Cf = 5 pF, Cf = 1 pF, 300.15 K.
+    leaves = leaves_of("noise_switch.spice")
+    values = unit_values(leaves)
+    text = noise.deck("sampled switch noise", [case("noise_switch.spice")], values,
+                      noise.reset_lines("vxp"))
+    log = noise.simulate(text, str(tmp_path), "switch", timeout=60)
+    reset, devices = noise.reset_integrals(log)
+    passive = noise.passive_share(devices, leaves, values)
+    gain = noise.signal_gain(values)
+    figures = noise.estimate(reset, passive, 0.0, gain)
+
+    output = math.sqrt(2 * noise.BOLTZMANN * 300.15 * 5e-12) / 1e-12
+    assert output * 1e6 == pytest.approx(203.6, abs=0.1)
+    assert reset == pytest.approx(output, rel=0.05)
+    assert passive == pytest.approx(reset, rel=1e-3)
+    assert len(devices) == 4
+    assert gain == pytest.approx(2.0, rel=1e-12)
+    assert figures["vn_input_uv"] == pytest.approx(101.8, rel=0.05)
+    assert figures["vn_passive_uv"] == pytest.approx(figures["vn_reset_uv"], rel=1e-3)
+    assert noise.hand_passive(values, 300.15) == pytest.approx(101.8, abs=0.1)
 
 
-def test_netlist_without_sampler_fails():
-    with pytest.raises(noise.NoiseError):
-        noise.sampler_capacitors(".subckt opamp a b\n.ends\n")
+def test_charge_source_reads_inner_plates_by_their_hierarchical_names():
+    values = unit_values(leaves_of("noise_switch.spice"))
+    source = noise.charge_source(values)
+    assert "(v(vgp)-v(xhalfp.bottom))" in source
+    assert "(v(vgn)-v(xhalfn.bottom))" in source
+    assert source.count("v(vgp)") == 3
+    assert source.count("v(vgn)") == 3
 
 
-def test_garbled_capacitor_fails():
-    with pytest.raises(noise.NoiseError):
-        noise.sampler_capacitors(read("noise_garbled.spice"))
+# Capacitors and gain
+
+def test_each_capacitor_counted_once_with_a_subcircuit_defined_twice():
+    values = unit_values(leaves_of("noise_twice.spice"))
+    assert values["vgp"] == pytest.approx(
+        {"outp": UNIT, "xp": 2 * UNIT, "bottom_p": 2.5e-12, "0": 6e-15, "vgn": 0.5e-15},
+        rel=1e-12)
+    assert values["vgn"] == pytest.approx(
+        {"outn": UNIT, "xn": 2 * UNIT, "bottom_n": 2.5e-12, "0": 6e-15, "vgp": 0.5e-15},
+        rel=1e-12)
 
 
-def test_missing_figure_in_log_fails():
-    with pytest.raises(noise.NoiseError):
-        noise.parse("c_feedback = 7.5e-13\nc_input = 1.5e-12\nvn_reset = 1e-5\n")
+def test_capacitor_written_twice_fails():
+    with pytest.raises(noise.NoiseError, match="found twice"):
+        noise.virtual_ground_capacitors(leaves_of("noise_duplicate.spice"))
+
+
+def test_signal_gain_is_c1_over_cf():
+    values = unit_values(leaves_of("noise_twice.spice"))
+    assert noise.signal_gain(values) == pytest.approx(2.0, rel=1e-12)
+    figures = noise.estimate(300e-6, 200e-6, 400e-6, noise.signal_gain(values))
+    assert figures["vn_reset_uv"] == pytest.approx(150.0)
+    assert figures["vn_passive_uv"] == pytest.approx(100.0)
+    assert figures["vn_amplify_uv"] == pytest.approx(200.0)
+    assert figures["vn_input_uv"] == pytest.approx(250.0)
+
+
+def test_one_reference_per_kind_of_kit_capacitor():
+    found = noise.virtual_ground_capacitors(leaves_of("noise_twice.spice"))
+    keys = sorted({noise.kit_key(leaf) for members in found.values() for leaf, _ in members
+                   if leaf.kind == "x"})
+    assert keys == [f"{MIM} mf=1 m=1", f"{MIM} mf=1 m=2"]
+    text = noise.capacitor_deck("header.spice", keys)
+    assert text.count("\nxref") == 2
+    assert f"xref1 ref1 0 {MIM} mf=1 m=2" in text
+
+
+def test_spice_numbers():
+    assert noise.spice_number("6f") == pytest.approx(6e-15)
+    assert noise.spice_number("2.5p") == pytest.approx(2.5e-12)
+    assert noise.spice_number("1meg") == pytest.approx(1e6)
+    assert noise.spice_number("3m") == pytest.approx(3e-3)
+    assert noise.spice_number("1.5e-13") == pytest.approx(1.5e-13)
+
+
+# Noise groups
+
+def test_sampling_network_devices_are_passive():
+    leaves = leaves_of("noise_groups.spice")
+    passive = noise.passive_leaves(leaves, unit_values(leaves))
+    assert passive == {"xcore.xreset", "xcore.xground", "xrsp"}
+
+
+def test_passive_share_from_per_device_integrals():
+    leaves = leaves_of("noise_groups.spice")
+    reset, devices = noise.reset_integrals(read_log("noise_reset.log"))
+    assert reset == pytest.approx(1.3e-4)
+    assert devices == pytest.approx({
+        "m.xcore.xpair.msky130_fd_pr__pfet_01v8_lvt": 1.2e-4,
+        "m.xcore.xreset.msky130_fd_pr__nfet_01v8_lvt": 3e-5,
+        "r.xrsp.x0.rbody": 4e-5,
+    })
+    assert noise.passive_share(devices, leaves, unit_values(leaves)) == pytest.approx(5e-5)
+    assert noise.amplify_integral(read_log("noise_reset.log")) == pytest.approx(2e-4)
+
+
+def test_noise_device_outside_the_netlist_fails():
+    leaves = leaves_of("noise_groups.spice")
+    with pytest.raises(noise.NoiseError, match="not in the netlist"):
+        noise.passive_share({"m.xcore.xother.msky130_fd_pr__nfet_01v8": 1e-5}, leaves,
+                            unit_values(leaves))
+
+
+# Failures
+
+def test_per_device_integrals_that_miss_the_total_fail():
+    with pytest.raises(noise.NoiseError, match="add to"):
+        noise.reset_integrals(read_log("noise_reset_sum.log"))
+
+
+def test_truncated_log_fails():
+    with pytest.raises(noise.NoiseError, match="no reset block"):
+        noise.reset_integrals(read_log("noise_reset_truncated.log"))
+    with pytest.raises(noise.NoiseError, match="no amplify block"):
+        noise.amplify_integral(read_log("noise_reset_truncated.log"))
+
+
+def test_failed_operating_point_fails():
+    with pytest.raises(noise.NoiseError, match="operating point failed"):
+        noise.check_log(read_log("noise_reset_failed.log"), "noise_reset_failed.log")
+
+
+def test_empty_log_fails():
+    with pytest.raises(noise.NoiseError, match="no reset block"):
+        noise.reset_integrals("")
+
+
+def test_capacitor_with_no_value_fails():
+    leaves = leaves_of("noise_garbled.spice")
+    found = noise.virtual_ground_capacitors(leaves)
+    with pytest.raises(noise.NoiseError, match="unreadable capacitor value"):
+        noise.capacitor_values(found, {})
+
+
+def test_open_quote_fails():
+    with pytest.raises(noise.NoiseError, match="unreadable netlist line"):
+        leaves_of("noise_quote.spice")
+
+
+def test_kit_capacitor_with_no_length_fails():
+    with pytest.raises(noise.NoiseError, match="needs w and l"):
+        noise.virtual_ground_capacitors(leaves_of("noise_no_length.spice"))
+
+
+def test_virtual_ground_with_no_capacitor_fails():
+    with pytest.raises(noise.NoiseError, match="no capacitor on vgn"):
+        noise.virtual_ground_capacitors(leaves_of("noise_one_side.spice"))
+
+
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(noise.NoiseError, match="ngspice"):
+        noise.simulate(read_log("noise_broken.sp"), str(tmp_path), "broken", timeout=60)
