@@ -107,6 +107,60 @@ C {devices/lab_pin.sym} 660 -730 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 -760 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 660 -790 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 -760 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -760 0 0 {name=MT8
+L=3
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 -730 0 0 {name=l909 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1100 -760 0 0 {name=l910 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1140 -790 0 0 {name=l911 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 -760 0 0 {name=l912 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -760 0 0 {name=MT7
+L=3
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 -730 0 0 {name=l905 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 940 -760 0 0 {name=l906 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 980 -790 0 0 {name=l907 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 -760 0 0 {name=l908 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -760 0 0 {name=MT6
+L=3
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -730 0 0 {name=l901 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 780 -760 0 0 {name=l902 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 820 -790 0 0 {name=l903 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 -760 0 0 {name=l904 sig_type=std_logic lab=vdd}
 T {input pair, n-well on vdd} 0 -560 0 0 0.4 0.4 {}
 T {body effect lifts the tail so the pair keeps its VSD at ff_hot} 0 -530 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=MA1
@@ -235,6 +289,78 @@ C {devices/lab_pin.sym} 500 -410 0 0 {name=l45 sig_type=std_logic lab=firstn}
 C {devices/lab_pin.sym} 460 -440 0 0 {name=l46 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 500 -470 0 0 {name=l47 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 500 -440 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -280 0 0 {name=MA8
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 -250 0 0 {name=l937 sig_type=std_logic lab=firstn}
+C {devices/lab_pin.sym} 1100 -280 0 0 {name=l938 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 1140 -310 0 0 {name=l939 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1140 -280 0 0 {name=l940 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -280 0 0 {name=MA7
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 -250 0 0 {name=l929 sig_type=std_logic lab=firstn}
+C {devices/lab_pin.sym} 940 -280 0 0 {name=l930 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 980 -310 0 0 {name=l931 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 980 -280 0 0 {name=l932 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -280 0 0 {name=MA6
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -250 0 0 {name=l921 sig_type=std_logic lab=firstn}
+C {devices/lab_pin.sym} 780 -280 0 0 {name=l922 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 820 -310 0 0 {name=l923 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 820 -280 0 0 {name=l924 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -280 0 0 {name=MA5
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 -250 0 0 {name=l913 sig_type=std_logic lab=firstn}
+C {devices/lab_pin.sym} 620 -280 0 0 {name=l914 sig_type=std_logic lab=vgp}
+C {devices/lab_pin.sym} 660 -310 0 0 {name=l915 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 660 -280 0 0 {name=l916 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -440 0 0 {name=MB4
 L=1
 W=5
@@ -253,12 +379,84 @@ C {devices/lab_pin.sym} 1200 -410 0 0 {name=l49 sig_type=std_logic lab=firstp}
 C {devices/lab_pin.sym} 1160 -440 0 0 {name=l50 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l51 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1200 -440 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 -280 0 0 {name=MB8
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1840 -250 0 0 {name=l941 sig_type=std_logic lab=firstp}
+C {devices/lab_pin.sym} 1800 -280 0 0 {name=l942 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 1840 -310 0 0 {name=l943 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1840 -280 0 0 {name=l944 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -280 0 0 {name=MB7
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 -250 0 0 {name=l933 sig_type=std_logic lab=firstp}
+C {devices/lab_pin.sym} 1640 -280 0 0 {name=l934 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 1680 -310 0 0 {name=l935 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1680 -280 0 0 {name=l936 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -280 0 0 {name=MB6
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -250 0 0 {name=l925 sig_type=std_logic lab=firstp}
+C {devices/lab_pin.sym} 1480 -280 0 0 {name=l926 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 1520 -310 0 0 {name=l927 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1520 -280 0 0 {name=l928 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -280 0 0 {name=MB5
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 -250 0 0 {name=l917 sig_type=std_logic lab=firstp}
+C {devices/lab_pin.sym} 1320 -280 0 0 {name=l918 sig_type=std_logic lab=vgn}
+C {devices/lab_pin.sym} 1360 -310 0 0 {name=l919 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1360 -280 0 0 {name=l920 sig_type=std_logic lab=vdd}
 T {loads set their own output CM} 0 -240 0 0 0.4 0.4 {}
 T {W/L of 20 keeps the load VGS low, for pair VSD at ff_hot} 0 -210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=MLP
 L=2
-W=40
-nf=10
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -275,8 +473,8 @@ C {devices/lab_pin.sym} 20 -90 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -120 0 0 {name=MLN
 L=2
-W=40
-nf=10
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -532,7 +730,7 @@ T {The cascode gates sit on the tail, which tracks the pair VSG and so leaves 0.
 T {In reset the output is at 0.15 V and the cascode simply closes.} 1400 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -220 0 0 {name=MNP
 L=2
-W=104
+W=106
 nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -550,7 +748,7 @@ C {devices/lab_pin.sym} 1420 -190 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -220 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -220 0 0 {name=MNN
 L=2
-W=104
+W=106
 nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -607,19 +805,25 @@ T {Rz about 3/gm2, a LHP zero in both phases} 0 150 0 0 0.3 0.3 {}
 T {Cx joins in reset through a switch at the output, which sits at 0.15 V} 0 175 0 0 0.3 0.3 {}
 T {Cx floats in amplify and adds no load} 0 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 280 0 0 {name=RZP
-L=60
+L=40
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l123 sig_type=std_logic lab=firstp}
 C {devices/lab_pin.sym} 0 310 0 0 {name=l124 sig_type=std_logic lab=millerp}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 280 0 0 {name=CCP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 280 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 250 0 0 {name=l126 sig_type=std_logic lab=millerp}
 C {devices/lab_pin.sym} 160 310 0 0 {name=l127 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 280 0 0 {name=CXP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 250 0 0 {name=l128 sig_type=std_logic lab=millerp}
+C {devices/lab_pin.sym} 320 250 0 0 {name=l128 sig_type=std_logic lab=firstp}
 C {devices/lab_pin.sym} 320 310 0 0 {name=l129 sig_type=std_logic lab=switchp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 480 0 0 {name=CXP3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 450 0 0 {name=l947 sig_type=std_logic lab=firstp}
+C {devices/lab_pin.sym} 320 510 0 0 {name=l948 sig_type=std_logic lab=switchp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 380 0 0 {name=CXP2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 350 0 0 {name=l945 sig_type=std_logic lab=firstp}
+C {devices/lab_pin.sym} 320 410 0 0 {name=l946 sig_type=std_logic lab=switchp}
 C {sky130_fd_pr/nfet_01v8.sym} 480 280 0 0 {name=MWP
 L=0.15
 W=2
@@ -639,19 +843,25 @@ C {devices/lab_pin.sym} 460 280 0 0 {name=l131 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 500 310 0 0 {name=l132 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 500 280 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 700 280 0 0 {name=RZN
-L=60
+L=40
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 700 250 0 0 {name=l134 sig_type=std_logic lab=firstn}
 C {devices/lab_pin.sym} 700 310 0 0 {name=l135 sig_type=std_logic lab=millern}
 C {devices/lab_pin.sym} 680 280 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 280 0 0 {name=CCN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 280 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 250 0 0 {name=l137 sig_type=std_logic lab=millern}
 C {devices/lab_pin.sym} 860 310 0 0 {name=l138 sig_type=std_logic lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 280 0 0 {name=CXN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 250 0 0 {name=l139 sig_type=std_logic lab=millern}
+C {devices/lab_pin.sym} 1020 250 0 0 {name=l139 sig_type=std_logic lab=firstn}
 C {devices/lab_pin.sym} 1020 310 0 0 {name=l140 sig_type=std_logic lab=switchn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 480 0 0 {name=CXN3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 450 0 0 {name=l951 sig_type=std_logic lab=firstn}
+C {devices/lab_pin.sym} 1020 510 0 0 {name=l952 sig_type=std_logic lab=switchn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 380 0 0 {name=CXN2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 350 0 0 {name=l949 sig_type=std_logic lab=firstn}
+C {devices/lab_pin.sym} 1020 410 0 0 {name=l950 sig_type=std_logic lab=switchn}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 280 0 0 {name=MWN
 L=0.15
 W=2
