@@ -15,7 +15,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 DT = 2e-9
 
 
-def record(phases, gain=2.0, vdd=1.2, reset_current=20e-6, amplify_current=20e-6):
+def record(phases, gain=2.0, vdd=1.2, reset_current=20e-6, amplify_current=20e-6, sag=0.0):
     """Waveforms of a stage: phases is a list of (vid, amplify length, tau, cm error, tail)."""
     pieces = []
     t = 0.0
@@ -38,7 +38,7 @@ def record(phases, gain=2.0, vdd=1.2, reset_current=20e-6, amplify_current=20e-6
                 current = np.full_like(time, -reset_current)
             clock = np.full_like(time, vdd if high else 0.0)
             clock[0] = 0.0 if high else vdd
-            vin = np.full_like(time, vid)
+            vin = np.full_like(time, vid * (1 - sag) if high else vid)
             pieces.append(np.column_stack([time, clock, vocm + vod / 2, vocm - vod / 2,
                                            0.6 + vin / 2, 0.6 - vin / 2, current]))
             t += span
@@ -72,6 +72,15 @@ def test_exponential_settling_time():
     result = figures(record(base()))
     expected = 0.2 * math.log(0.5 / 0.5e-3)
     assert result["t_settle_us"] == pytest.approx(expected, rel=0.01)
+
+
+def test_pins_that_sag_in_amplify_leave_the_gain_alone():
+    # S1 loads the source in amplify, so the pins sag by about 0.6%; the gain must come
+    # from the pins at the end of reset
+    steady = figures(record(base(), gain=2.01))
+    sagging = figures(record(base(), gain=2.01, sag=0.006))
+    assert steady["gain_error_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert sagging["gain_error_pct"] == pytest.approx(steady["gain_error_pct"], abs=1e-6)
 
 
 def test_worst_settling_in_both_orders():
