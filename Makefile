@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON ?= /usr/bin/python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := bias opamp cmfb sampler divider mux clockgen vgref
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -11,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := function step stability startup sfdr noise leak hold muxread
 
-.PHONY: all netlist test unit signoff typical clean FORCE
+.PHONY: all netlist layout layout-png test unit signoff typical clean FORCE
 
 all: netlist
 
@@ -23,6 +24,31 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $< > build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no subcircuit $*"; exit 1)
+
+# Layout of the core, drawn by Magic in layout/. The script exits 1 on a Tcl error or on
+# any error in Magic's full DRC, but a file that does not parse exits 0, so core.mag must
+# be there afterwards.
+layout: layout/core.mag
+
+layout/core.mag: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f layout/*.mag
+	cd layout && magic -dnull -noconsole -rcfile $(MAGICRC) core.tcl > ../build/layout/core.log 2>&1 \
+	  || (cat ../build/layout/core.log; rm -f core.mag; exit 1)
+	@test -s $@ || (cat build/layout/core.log; echo "$@ was not written"; exit 1)
+	@grep '^core: ' build/layout/core.log
+
+# Picture of the core for the documents, from the GDS that Magic writes
+layout-png: doc/layout/core.png
+
+doc/layout/core.png: layout/core.mag layout/picture.py
+	@test -n "$(PYTHON_EXE)" || (echo "PYTHON_EXE must name a Python with the klayout module"; exit 1)
+	@mkdir -p build/layout $(@D)
+	rm -f build/layout/core.gds
+	cd layout && echo 'gds write ../build/layout/core.gds; quit -noprompt' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) core > ../build/layout/gds.log 2>&1
+	@test -s build/layout/core.gds || (cat build/layout/gds.log; echo "no GDS written"; exit 1)
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds $@
 
 # Own tests of the measurement scripts
 unit:
@@ -37,7 +63,7 @@ signoff: netlist
 	  signoff run $$config || exit 1; \
 	done
 
-test: netlist unit signoff
+test: netlist layout unit signoff
 
 # Main job: the stage testbenches at the typical corner, then one results table
 TABLES := $(TYPICAL:%=build/signoff/stage.sim.%/spec/table.md)

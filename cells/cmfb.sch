@@ -133,13 +133,7 @@ C {devices/lab_pin.sym} 950 480 0 0 {name=l129 sig_type=std_logic lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 450 0 0 {name=C4u5 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 420 0 0 {name=l310 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1050 480 0 0 {name=l311 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 450 0 0 {name=C4u6 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1150 420 0 0 {name=l312 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1150 480 0 0 {name=l313 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 450 0 0 {name=C4u7 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1250 420 0 0 {name=l314 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1250 480 0 0 {name=l315 sig_type=std_logic lab=plate}
-T {C3 = 0.1 pF. C4 = 6 C3 would pass no shift. Seven units (7 C3) lower cmfb by the few millivolts that the 13/5 second stage needs at 0.6 V. One unit size for C3 and C4, so the ratio holds over process.} 450 510 0 0 0.3 0.3 {}
+T {C3 = 0.1 pF. C4 = 6 C3 would pass no shift. Five units (5 C3) centre the output common mode over the corners. One unit size for C3 and C4, so the ratio holds over process.} 450 510 0 0 0.3 0.3 {}
 T {set again whenever the second stage changes} 450 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 450 0 0 {name=Mplate_ref W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l132 sig_type=std_logic lab=plate}

@@ -816,14 +816,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 160 280 0 0 {name=CCP model=cap_mim_m3_1 W=25 
 C {devices/lab_pin.sym} 160 250 0 0 {name=l126 sig_type=std_logic lab=millerp}
 C {devices/lab_pin.sym} 160 310 0 0 {name=l127 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 280 0 0 {name=CXP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 250 0 0 {name=l128 sig_type=std_logic lab=firstp}
+C {devices/lab_pin.sym} 320 250 0 0 {name=l128 sig_type=std_logic lab=millerp}
 C {devices/lab_pin.sym} 320 310 0 0 {name=l129 sig_type=std_logic lab=switchp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 480 0 0 {name=CXP3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 450 0 0 {name=l947 sig_type=std_logic lab=firstp}
-C {devices/lab_pin.sym} 320 510 0 0 {name=l948 sig_type=std_logic lab=switchp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 380 0 0 {name=CXP2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 350 0 0 {name=l945 sig_type=std_logic lab=firstp}
-C {devices/lab_pin.sym} 320 410 0 0 {name=l946 sig_type=std_logic lab=switchp}
 C {sky130_fd_pr/nfet_01v8.sym} 480 280 0 0 {name=MWP
 L=0.15
 W=2
@@ -854,14 +848,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 860 280 0 0 {name=CCN model=cap_mim_m3_1 W=25 
 C {devices/lab_pin.sym} 860 250 0 0 {name=l137 sig_type=std_logic lab=millern}
 C {devices/lab_pin.sym} 860 310 0 0 {name=l138 sig_type=std_logic lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 280 0 0 {name=CXN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 250 0 0 {name=l139 sig_type=std_logic lab=firstn}
+C {devices/lab_pin.sym} 1020 250 0 0 {name=l139 sig_type=std_logic lab=millern}
 C {devices/lab_pin.sym} 1020 310 0 0 {name=l140 sig_type=std_logic lab=switchn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 480 0 0 {name=CXN3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 450 0 0 {name=l951 sig_type=std_logic lab=firstn}
-C {devices/lab_pin.sym} 1020 510 0 0 {name=l952 sig_type=std_logic lab=switchn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 380 0 0 {name=CXN2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 350 0 0 {name=l949 sig_type=std_logic lab=firstn}
-C {devices/lab_pin.sym} 1020 410 0 0 {name=l950 sig_type=std_logic lab=switchn}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 280 0 0 {name=MWN
 L=0.15
 W=2

@@ -70,7 +70,7 @@ noise estimate and the other open items, each with its reason, are in `signoff/p
 ## Set-up
 
 The project needs `signoff`, the sign-off command installed on this machine, together
-with ngspice, xschem and the SKY130 PDK under `PDK_ROOT`. Only a last line of
+with ngspice, xschem, Magic and the SKY130 PDK under `PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure
 is on the list of open items in `signoff/pending`.
 
@@ -78,10 +78,16 @@ Run the stage's testbenches at the typical corner and print the results table:
 
     make -j 4 typical
 
-Pass the tests (netlists from the schematics, the measurement scripts' own tests, then
-`signoff run` on every configuration in `signoff/`):
+Pass the tests (netlists from the schematics, the core's layout, the measurement scripts'
+own tests, then `signoff run` on every configuration in `signoff/`):
 
     make test
+
+Draw the core's layout in `layout/` (Magic in batch, which fails on any error in Magic's
+full DRC), and redraw its picture from the GDS (needs `PYTHON_EXE` with the KLayout module):
+
+    make layout
+    make layout-png
 
 `.ci/run` installs the Debian packages the tests use and calls `make test`.
 
@@ -95,6 +101,8 @@ Pass the tests (netlists from the schematics, the measurement scripts' own tests
 | benches/blocks/*.sp | block testbenches used while designing |
 | benches/post/ | measurement scripts: settling and gain, loop gain, FFT |
 | benches/noise.py | noise estimate from .noise and kT/C |
+| layout/core.tcl | the core's layout: opamp, sampler and cmfb sections and their wiring |
+| layout/picture.py | the layout picture in doc/layout/ |
 | signoff/ | configuration, locked limits and the open items |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
 | doc/ | architecture, design review and design failures |
