@@ -34,14 +34,12 @@ xvgref 0 vcm vg_ref plate_preset vgref
 xmux vdd 0 outp outn vgp vgn atest 0 0 0 ph1e mux
 
 * Wire loads as in the stage
-cw_vgp vgp 0 6f
-cw_vgn vgn 0 6f
-cw_outp outp 0 25f
-cw_outn outn 0 25f
+cw_vgp vgp 0 3f
+cw_vgn vgn 0 3f
+cw_outp outp 0 10f
+cw_outn outn 0 10f
 cw_xp xp 0 10f
 cw_xn xn 0 10f
-cw_tail tail 0 5f
-cw_cmfb cmfb 0 8f
 
 * Loads
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1

@@ -112,28 +112,85 @@ C {devices/lab_pin.sym} 680 250 0 0 {name=l116 sig_type=std_logic lab=precharge}
 C {devices/lab_pin.sym} 720 250 2 0 {name=l117 sig_type=std_logic lab=vdd}
 T {Mlink wide, under 10 kohm at the tail level, so the CM loop pole stays high} 600 320 0 0 0.3 0.3 {}
 T {output CM correction} 450 310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 450 0 0 {name=C3p model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 450 0 0 {name=C3p model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 420 0 0 {name=l118 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 450 480 0 0 {name=l119 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 450 0 0 {name=C3n model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 650 0 0 {name=C3p3 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 620 0 0 {name=l905 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 450 680 0 0 {name=l906 sig_type=std_logic lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 550 0 0 {name=C3p2 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 520 0 0 {name=l901 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 450 580 0 0 {name=l902 sig_type=std_logic lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 450 0 0 {name=C3n model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 550 420 0 0 {name=l120 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 550 480 0 0 {name=l121 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 450 0 0 {name=C4u1 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 650 0 0 {name=C3n3 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 550 620 0 0 {name=l907 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 550 680 0 0 {name=l908 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 550 0 0 {name=C3n2 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 550 520 0 0 {name=l903 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 550 580 0 0 {name=l904 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 450 0 0 {name=C4u1 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 650 420 0 0 {name=l122 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 650 480 0 0 {name=l123 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 450 0 0 {name=C4u2 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 450 0 0 {name=C4u2 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 750 420 0 0 {name=l124 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 750 480 0 0 {name=l125 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 450 0 0 {name=C4u3 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 450 0 0 {name=C4u3 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 850 420 0 0 {name=l126 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 850 480 0 0 {name=l127 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 450 0 0 {name=C4u4 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 450 0 0 {name=C4u4 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 950 420 0 0 {name=l128 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 950 480 0 0 {name=l129 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 450 0 0 {name=C4u5 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 450 0 0 {name=C4u5 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 420 0 0 {name=l310 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1050 480 0 0 {name=l311 sig_type=std_logic lab=plate}
-T {C3 = 0.1 pF. C4 = 6 C3 would pass no shift. Five units (5 C3) centre the output common mode over the corners. One unit size for C3 and C4, so the ratio holds over process.} 450 510 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 850 0 0 {name=C4u20 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 820 0 0 {name=l937 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1050 880 0 0 {name=l938 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 750 0 0 {name=C4u19 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1450 720 0 0 {name=l935 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1450 780 0 0 {name=l936 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 750 0 0 {name=C4u18 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1350 720 0 0 {name=l933 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1350 780 0 0 {name=l934 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 750 0 0 {name=C4u17 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1250 720 0 0 {name=l931 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1250 780 0 0 {name=l932 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 750 0 0 {name=C4u16 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 720 0 0 {name=l929 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1150 780 0 0 {name=l930 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 750 0 0 {name=C4u15 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 720 0 0 {name=l927 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1050 780 0 0 {name=l928 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 650 0 0 {name=C4u14 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1450 620 0 0 {name=l925 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1450 680 0 0 {name=l926 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 650 0 0 {name=C4u13 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1350 620 0 0 {name=l923 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1350 680 0 0 {name=l924 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 650 0 0 {name=C4u12 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1250 620 0 0 {name=l921 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1250 680 0 0 {name=l922 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 650 0 0 {name=C4u11 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 620 0 0 {name=l919 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1150 680 0 0 {name=l920 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 650 0 0 {name=C4u10 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 620 0 0 {name=l917 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1050 680 0 0 {name=l918 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 550 0 0 {name=C4u9 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1450 520 0 0 {name=l915 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1450 580 0 0 {name=l916 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 550 0 0 {name=C4u8 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1350 520 0 0 {name=l913 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1350 580 0 0 {name=l914 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 550 0 0 {name=C4u7 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1250 520 0 0 {name=l911 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1250 580 0 0 {name=l912 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 550 0 0 {name=C4u6 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 520 0 0 {name=l909 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1150 580 0 0 {name=l910 sig_type=std_logic lab=plate}
+T {C3 = 3 units, C4 = 20 units of 4 um (about 0.1 pF and 0.7 pF). C4 = 6 C3 would pass no shift. 20/3 centres the output common mode over the corners, at about 36 mV per C3/3 of C4. One unit size, so the ratio holds over process.} 450 510 0 0 0.3 0.3 {}
 T {set again whenever the second stage changes} 450 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 450 0 0 {name=Mplate_ref W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l132 sig_type=std_logic lab=plate}

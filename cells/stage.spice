@@ -11,18 +11,15 @@ xcore vdd vss vgp vgn outp outn outp outn xp xn tail cmfb pbias vg_ref plate_pre
 xvgref vss vcm vg_ref plate_preset vgref
 xmux vdd vss outp outn vgp vgn atest mux_en mux_sel0 mux_sel1 ph1e mux
 
-* Estimated wire loads
-* Routing capacitance to the substrate, from the planned floorplan (core of about
-* 150 um by 120 um, phases and bias run across it). These are estimates, not devices,
-* and go once the core is drawn and extracted.
-cw_vgp vgp vss 6f
-cw_vgn vgn vss 6f
-cw_outp outp vss 25f
-cw_outn outn vss 25f
+* Estimated wire loads outside the core
+* Routing capacitance to the substrate between the core and the cells around it (the core's
+* own wiring comes with its extracted netlist). These are estimates, not devices.
+cw_vgp vgp vss 3f
+cw_vgn vgn vss 3f
+cw_outp outp vss 10f
+cw_outn outn vss 10f
 cw_xp xp vss 10f
 cw_xn xn vss 10f
-cw_tail tail vss 5f
-cw_cmfb cmfb vss 8f
 cw_pbias pbias vss 20f
 cw_ph1 ph1 vss 30f
 cw_ph1b ph1b vss 20f
