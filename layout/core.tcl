@@ -5,7 +5,7 @@ namespace eval core {
     # Outline (um): sections in the middle, a routing channel on each side
     variable channel 9.0
     variable section_width 188.0
-    variable opamp_height 153.27
+    variable opamp_height 131.37
     variable sampler_height 118.0
     variable cmfb_width 85.7
     variable cmfb_height 52.06
@@ -111,7 +111,7 @@ namespace eval opamp {
     variable stack_dx 5.0
     variable reset_switch_x 12.0
 
-    # Capacitors: left edge of the outer column, gap between columns and rows
+    # Capacitors: left edge of the outer one, gap between the two
     variable cap_x0 4.0
     variable cap_gap 1.6
 
@@ -379,10 +379,10 @@ proc opamp::head_via {x y k} {
     rect via1 [- $x 0.13] [- $s 0.13] [+ $x 0.13] [+ $s 0.13]
 }
 
-# Capacitors of one half: the reset capacitors on three corners of a 2 x 2 block, the Miller
-# capacitor inside. The bottom-plate strips face away from the gap between the columns, so
-# the plates join across it. A generated unit of size s spans s + 1.86 by s + 0.4 on metal3,
-# and its top plate sits 0.73 off centre, away from the strip.
+# Capacitors of one half side by side: the reset capacitor outside, the Miller capacitor
+# inside. The bottom-plate strips face away from the gap between them, so the top plates join
+# across it. A generated unit of size s spans s + 1.86 by s + 0.4 on metal3, and its top plate
+# sits 0.73 off centre, away from the strip.
 proc opamp::draw_capacitors {side base} {
     variable cap_x0; variable cap_gap
     set s [param reset w]
@@ -390,8 +390,7 @@ proc opamp::draw_capacitors {side base} {
     set half [+ [/ $s 2.0] 0.93]
     set xa [expr {$cap_x0 + $half}]
     set xb [expr {$xa + 2 * $half + $cap_gap}]
-    set ylow [expr {$base + $s / 2.0 + 0.2}]
-    set yup [expr {$ylow + $s + 0.4 + $cap_gap}]
+    set y_reset [expr {$base + $s / 2.0 + 0.2}]
     set ym [expr {$base + $m / 2.0 + 0.2}]
     if {$side > 0} {
         lassign {h 0 P} oa ob tag
@@ -399,24 +398,15 @@ proc opamp::draw_capacitors {side base} {
         lassign {0 h N} oa ob tag
         set xa [mirror $xa]; set xb [mirror $xb]
     }
-    place reset CX$tag $xa $ylow $oa
-    place reset CX${tag}2 $xa $yup $oa
-    place reset CX${tag}3 $xb $yup $ob
+    place reset CX$tag $xa $y_reset $oa
     place miller CC$tag $xb $ym $ob
     set pa [expr {$xa + $side * 0.73}]
     set pb [expr {$xb - $side * 0.73}]
-    set plate [- [/ $s 2.0] 0.2]
 
-    # Top plates on first
-    rect metal4 [- $pa 1] [expr {$ylow + $plate - 1}] [+ $pa 1] [expr {$yup - $plate + 1}]
-    rect metal4 [expr {$pa + $side * ($plate - 1)}] [- $yup 1] [expr {$pb - $side * ($plate - 1)}] [+ $yup 1]
+    # Top plates on miller
+    rect metal4 [expr {$pa + $side * ($s / 2.0 - 1.2)}] [- $ym 1] [expr {$pb - $side * ($m / 2.0 - 1.2)}] [+ $ym 1]
 
-    # Bottom plates on switch
-    set x [expr {$xa - $side * 5}]
-    rect metal3 [- $x 1] [expr {$ylow + $plate}] [+ $x 1] [expr {$yup - $plate}]
-    rect metal3 [expr {$xa + $side * ($half - 0.5)}] [+ $yup 4] [expr {$xb - $side * ($half - 0.5)}] [+ $yup 6]
-
-    return [list $pb $yup $ym]
+    return [list $pb $ym]
 }
 
 proc draw_opamp {} {
@@ -458,7 +448,10 @@ proc draw_opamp {} {
         set top [group T6 [expr {[segment_y $y6 [- [param sense nx] 1]] + 0.125 + $margin}] 1]
         set y_miller [+ $top 1.3]
         set base [+ $y_miller 1.5]
-        set y_top [expr {$base + 2 * ([param reset w] + 0.4) + $cap_gap + 1.0}]
+        # The upper heads of the nulling resistors reach above the reset capacitors.
+        set rz_head [+ [/ [param null l] 2.0] 1.0]
+        set y_head [+ $y_miller [* 2 $rz_head]]
+        set y_top [+ [max [expr {$base + [param reset w] + 0.4}] $y_head] 1.0]
         set H [+ $y_top 3.1]
 
         # --- devices --------------------------------------------------------------------------
@@ -494,7 +487,6 @@ proc draw_opamp {} {
 
         draw_sense $y6
         # nulling resistors: bottom heads on the Miller nodes, top heads on the first-stage outputs
-        set rz_head [+ [/ [param null l] 2.0] 1.0]
         place null RZ $X [+ $y_miller $rz_head]
 
         # --- risers -----------------------------------------------------------------------------
@@ -511,25 +503,22 @@ proc draw_opamp {} {
 
         # --- compensation and reset capacitors -------------------------------------------------
         foreach side {1 -1} net {p n} {
-            lassign [draw_capacitors $side $base] pb yup ym
+            lassign [draw_capacitors $side $base] pb ym
             lassign [dict get $first $net] x_first land_stage
-            set y_head [+ $y_miller [* 2 $rz_head]]
             set x_res [expr {$X - $side * ([param null w] + 0.48) / 2.0}]
             set x_stack [expr {$X - $side * $stack_dx}]
 
-            # first-stage output: pair, second-stage gate, load, sense resistor, nulling resistor, plates
+            # first-stage output: pair, second-stage gate, load, sense resistor, nulling resistor
             hwire metal1 $y_head $x_first $x_res 0.32
-            riser first$net $x_first [list track S2 land $land_stage track S5 track T6 land $y_head up $y_top]
-            hwire metal4 $y_top $pb $x_first 1.0
-            vwire metal4 $pb [expr {$yup + [param reset w] / 2.0 - 1.7}] [+ $y_top 0.5] 2.0
+            riser first$net $x_first [list track S2 land $land_stage track S5 track T6 land $y_head]
 
-            # Miller node: nulling resistor to the Miller capacitor's top plate, entered from below
+            # Miller node: nulling resistor to the capacitors' top plates, entered from below
             hwire metal1 $y_miller $x_stack $x_res 0.32
             via 1 $x_stack $y_miller; via 2 $x_stack $y_miller; via 3 $x_stack $y_miller
             hwire metal4 $y_miller $pb $x_stack 1.0
             vwire metal4 $pb [- $y_miller 0.5] [expr {$ym - [param miller w] / 2.0 + 1.7}] 2.0
 
-            # Miller capacitor's bottom plate on the output, reset capacitors' on the switch
+            # Miller capacitor's bottom plate on the output, reset capacitor's on the switch
             set xm [expr {$side > 0 ? $miller_x : [mirror $miller_x]}]
             riser out$net $xm [list track S4 end [+ $base 0.5]]
             set xs [expr {$side > 0 ? $switch_x : [mirror $switch_x]}]
@@ -1116,8 +1105,9 @@ proc cmfb::draw_capacitors {} {
     lassign [capacitor Crefresh $big $cap_x0 $band_y 0] refresh refresh_capm
     set x [+ [lindex $refresh 2] $band_gap]
 
-    # O-CMEC array: C3p and C3n mirrored on the bottom row, C4 units around them
-    set names {C3p C4u1 C3n C4u2 C4u3 C4u4 C4u5 C4u6 C4u7}
+    # O-CMEC array: C3p and C3n mirrored on the bottom row, C4 units in a cross above them and
+    # a dummy in each top corner
+    set names {C3p C4u1 C3n C4u2 C4u3 C4u4 Cdummy_left C4u5 Cdummy_right}
     set array_x $x
     for {set i 0} {$i < 9} {incr i} {
         set column [expr {$i % 3}]
@@ -1149,13 +1139,16 @@ proc cmfb::draw_capacitors {} {
     rect metal4 [- $x 1.0] [- $band_y 1.3] [+ $x 1.0] [+ $band_y 0.9]
     rect metal4 [- $centres(0) 1.0] [- $band_y 1.3] [+ $x 1.0] [- $band_y 0.3]
 
-    # Bottom plates of the seven C4 units on plate
-    foreach row {1 2} {
-        set y [expr {([lindex $cells(0,$row) 1] + [lindex $cells(0,$row) 3]) / 2.0}]
-        foreach column {0 1} {
-            rect metal3 [- [lindex $cells($column,$row) 2] 0.5] [- $y 1.0] \
-                [+ [lindex $cells([expr {$column + 1}],$row) 0] 0.5] [+ $y 1.0]
-        }
+    # Dummies with both plates on cmfb: top plate joined over to the via3 strip
+    set y [expr {([lindex $plates(0,2) 1] + [lindex $plates(0,2) 3]) / 2.0}]
+    rect metal4 [+ [lindex $cells(0,2) 0] 0.4] [- $y 1.5] [+ [lindex $plates(0,2) 0] 0.3] [+ $y 1.5]
+    rect metal4 [- [lindex $plates(2,2) 2] 0.3] [- $y 1.5] [- [lindex $cells(2,2) 2] 0.4] [+ $y 1.5]
+
+    # Bottom plates of the five C4 units on plate
+    set y [expr {([lindex $cells(0,1) 1] + [lindex $cells(0,1) 3]) / 2.0}]
+    foreach column {0 1} {
+        rect metal3 [- [lindex $cells($column,1) 2] 0.5] [- $y 1.0] \
+            [+ [lindex $cells([expr {$column + 1}],1) 0] 0.5] [+ $y 1.0]
     }
     foreach row {0 1} {
         set x [+ $centres(1) 2.5]
