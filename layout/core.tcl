@@ -7,8 +7,8 @@ namespace eval core {
     variable section_width 188.0
     variable opamp_height 131.37
     variable sampler_height 118.0
-    variable cmfb_width 85.7
-    variable cmfb_height 52.06
+    variable cmfb_width 140.54
+    variable cmfb_height 54.56
     variable bottom_band 5.5
     variable gap_band 7.0
 
@@ -23,8 +23,8 @@ namespace eval core {
 
     # Bottom pins of the cmfb (x from its left edge), carried down to the core's edge
     variable cmfb_pins {
-        ph1b 4.565 ph1 7.075 ph2 9.585 ph2b 12.095 plate_preset 14.605 precharge 17.115
-        q2 27.355 q2b 29.965 q1 32.575 q1b 35.185 vg_ref 69.3 pbias 74.74
+        ph1b 34.065 ph1 36.575 ph2 39.085 ph2b 41.595 plate_preset 44.105 precharge 46.615
+        q2 56.855 q2b 59.465 q1 62.075 q1b 64.685 vg_ref 98.8 pbias 104.24
     }
 
     # Phase pins of the sampler (x from its left edge) and their drops left of the cmfb
@@ -35,7 +35,7 @@ namespace eval core {
     variable opamp_sides {oap 34.44 oan 34.44 tail 32.84 cmfb 25.16 pbias 25.96}
 
     # Top pins of the cmfb (x from its left edge)
-    variable cmfb_top {outp 0.2 outn 85.5 tail 83.6 cmfb 80.0}
+    variable cmfb_top {outp 0.2 outn 140.34 tail 138.44 cmfb 134.84}
 
     # vgp and vgn: pins where the opamp meets the sampler (x), and the sampler's spines,
     # which the side pins leave in the gap between unit rows 1 and 2
@@ -852,17 +852,35 @@ namespace eval cmfb {
     variable stub 0.23
     variable gate_y0 1.0
     variable row_y 6.2
+    # Left end of the transistor row, which centres the row under the capacitor array, so that
+    # the outp and outn tracks run equally far along it
+    variable row_x 30.5
     variable device_gap 0.4
     variable sd_clearance 0.9
     variable cap_clearance 1.6
 
     # Capacitors (um)
-    variable unit 6.9
+    variable unit 4.0
     variable big 22.2
     variable array_gap 1.2
     variable band_gap 1.3
     variable cap_x0 2.8
     variable top_margin 1.4
+
+    # O-CMEC array, top row first: P a C3p unit, N a C3n unit, U a C4 unit, D a dummy. The right
+    # half mirrors the left; dummies fill the corners and ring the array.
+    variable array_rows {
+        {D D D D D D D D D D D D}
+        {D D U U U P N U U U D D}
+        {D U U U U P N U U U U D}
+        {D D U U U P N U U U D D}
+        {D D D D D D D D D D D D}
+    }
+    variable array_nets {P outp N outn U plate}
+    # Columns of the left half whose bottom plates go down to their tracks, and the column whose
+    # top-plate strap goes down to the cmfb track
+    variable drop_columns {3 5}
+    variable cmfb_column 2
 
     # Transistors from left to right: name, model, W, L, mirrored, left strip, gate, right strip.
     # A strip on vdd or vss is tied to the device's own guard ring, a gate named like a strip is a diode.
@@ -977,11 +995,11 @@ proc cmfb::place {cell model parameters x y mirrored} {
 }
 
 proc cmfb::draw_devices {} {
-    variable devices; variable row_y; variable device_gap; variable stub
+    variable devices; variable row_x; variable row_y; variable device_gap; variable stub
     variable geometry [dict create]
 
     # Row, ring bottoms aligned, wells of neighbouring pfets merged
-    set x 1.0
+    set x $row_x
     set last ""
     foreach {name model w l mirrored left gate right} $devices {
         set kind [string index $model 0]
@@ -1094,88 +1112,131 @@ proc cmfb::capacitor {name size x y mirrored} {
     return [list $bbox $capm]
 }
 
+# Centre of a box along x or y
+proc cmfb::middle {box axis} {
+    set i [expr {$axis eq "x" ? 0 : 1}]
+    expr {([lindex $box $i] + [lindex $box [+ $i 2]]) / 2.0}
+}
+
 proc cmfb::draw_capacitors {} {
     variable unit; variable big; variable array_gap; variable band_gap; variable cap_x0
-    variable cap_clearance; variable top_margin
+    variable cap_clearance; variable top_margin; variable array_rows; variable array_nets
+    variable drop_columns; variable cmfb_column
 
     set band_y [expr {[source_y tail_ref] + $cap_clearance}]
 
-    # Refresh capacitor. The bottom-plate strips of the outer array columns face the strips of
-    # Crefresh and Chold, so that outp and outn see no top plate on cmfb from beside.
+    # Refresh capacitor, its bottom-plate strip facing the strips of the array's left column
     lassign [capacitor Crefresh $big $cap_x0 $band_y 0] refresh refresh_capm
-    set x [+ [lindex $refresh 2] $band_gap]
+    set array_x [+ [lindex $refresh 2] $band_gap]
 
-    # O-CMEC array: C3p and C3n mirrored on the bottom row, C4 units in a cross above them and
-    # a dummy in each top corner
-    set names {C3p C4u1 C3n C4u2 C4u3 C4u4 Cdummy_left C4u5 Cdummy_right}
-    set array_x $x
-    for {set i 0} {$i < 9} {incr i} {
-        set column [expr {$i % 3}]
-        set row [expr {$i / 3}]
-        lassign [capacitor [lindex $names $i] $unit $x [expr {$band_y + $row * (7.3 + $array_gap)}] \
-            [expr {$column == 0}]] bbox capm
-        set cells($column,$row) $bbox
-        set plates($column,$row) $capm
-        if {$column == 2} {set x $array_x} else {set x [+ [lindex $bbox 2] $array_gap]}
+    # O-CMEC array from the bottom row up. The left half is mirrored, so that every strip is on
+    # the side away from the axis and C3p and C3n face each other with their top plates.
+    set rows [llength $array_rows]
+    set columns [llength [lindex $array_rows 0]]
+    set serial [dict create P 0 N 0 U 0]
+    set y $band_y
+    for {set row 0} {$row < $rows} {incr row} {
+        set x $array_x
+        for {set column 0} {$column < $columns} {incr column} {
+            set kind [lindex $array_rows end-$row $column]
+            if {$kind eq "D"} {
+                set name Cdummy_${row}_$column
+            } else {
+                # names of the schematic: C3p, C3p2, C3p3 and C4u1 to C4u20
+                dict incr serial $kind
+                set n [dict get $serial $kind]
+                set name [dict get {P C3p N C3n U C4u} $kind][expr {$kind ne "U" && $n == 1 ? "" : $n}]
+            }
+            lassign [capacitor $name $unit $x $y [expr {$column < $columns / 2}]] bbox capm
+            set cells($row,$column) $bbox
+            set plates($row,$column) $capm
+            set kinds($row,$column) $kind
+            set x [+ [lindex $bbox 2] $array_gap]
+        }
+        set y [+ [lindex $bbox 3] $array_gap]
     }
-    set x [+ [lindex $cells(2,0) 2] $band_gap]
+    set top_row [- $rows 1]
 
-    # Hold capacitor
-    lassign [capacitor Chold $big $x $band_y 1] hold hold_capm
+    # Hold capacitor, its strip facing the strips of the array's right column
+    lassign [capacitor Chold $big [+ [lindex $bbox 2] $band_gap] $band_y 1] hold hold_capm
     # Margin above the array, so that metal3 of a cell abutted on top keeps clear of the capm
-    variable cell_top [+ [lindex $cells(0,2) 3] $top_margin]
+    variable cell_top [+ [lindex $bbox 3] $top_margin]
 
-    # Top plates of the array and Chold on cmfb
-    for {set column 0} {$column < 3} {incr column} {
-        set cx [expr {([lindex $plates($column,0) 0] + [lindex $plates($column,0) 2]) / 2.0}]
-        set centres($column) $cx
-        rect metal4 [- $cx 1.0] [- $band_y 1.3] [+ $cx 1.0] [+ $band_y 0.9]
-        for {set row 0} {$row < 2} {incr row} {
-            rect metal4 [- $cx 1.0] [- [lindex $plates($column,$row) 3] 0.7] \
-                [+ $cx 1.0] [+ [lindex $plates($column,[expr {$row + 1}]) 1] 0.7]
+    # Top plates on cmfb: a met4 strap up each column, each dummy's strip joined to its top plate
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [middle $plates(0,$column) x]
+        rect metal4 [- $x 1.0] [middle $cells(0,$column) y] [+ $x 1.0] [middle $cells($top_row,$column) y]
+        for {set row 0} {$row < $rows} {incr row} {
+            if {$kinds($row,$column) ne "D"} continue
+            lassign $cells($row,$column) x0 y0 x1 y1
+            set y [middle $cells($row,$column) y]
+            if {$column < $columns / 2} {
+                rect metal4 [+ $x0 0.4] [- $y 1.5] [+ [lindex $plates($row,$column) 0] 0.3] [+ $y 1.5]
+            } else {
+                rect metal4 [- [lindex $plates($row,$column) 2] 0.3] [- $y 1.5] [- $x1 0.4] [+ $y 1.5]
+            }
         }
     }
-    set x [+ [lindex $hold_capm 0] 2.0]
-    rect metal4 [- $x 1.0] [- $band_y 1.3] [+ $x 1.0] [+ $band_y 0.9]
-    rect metal4 [- $centres(0) 1.0] [- $band_y 1.3] [+ $x 1.0] [- $band_y 0.3]
 
-    # Dummies with both plates on cmfb: top plate joined over to the via3 strip
-    set y [expr {([lindex $plates(0,2) 1] + [lindex $plates(0,2) 3]) / 2.0}]
-    rect metal4 [+ [lindex $cells(0,2) 0] 0.4] [- $y 1.5] [+ [lindex $plates(0,2) 0] 0.3] [+ $y 1.5]
-    rect metal4 [- [lindex $plates(2,2) 2] 0.3] [- $y 1.5] [- [lindex $cells(2,2) 2] 0.4] [+ $y 1.5]
+    # The top row of dummies joins the straps and runs on over Chold to the cmfb pin
+    set pin_x [- [lindex $hold_capm 2] 2.5]
+    set y [middle $cells($top_row,0) y]
+    rect metal4 [+ $array_x 0.02] [- $y 1.0] [+ $pin_x 1.0] [+ $y 1.0]
+    rect metal4 $pin_x [- [lindex $hold_capm 3] 0.5] [+ $pin_x 1.0] $cell_top
+    pin cmfb metal4 $pin_x [- $cell_top 1.0] [+ $pin_x 1.0] $cell_top
 
-    # Bottom plates of the five C4 units on plate
-    set y [expr {([lindex $cells(0,1) 1] + [lindex $cells(0,1) 3]) / 2.0}]
-    foreach column {0 1} {
-        rect metal3 [- [lindex $cells($column,1) 2] 0.5] [- $y 1.0] \
-            [+ [lindex $cells([expr {$column + 1}],1) 0] 0.5] [+ $y 1.0]
+    # Bottom plates of the C4 units joined on metal3 to their right and upper neighbours
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            if {$kinds($row,$column) ne "U"} continue
+            lassign $cells($row,$column) x0 y0 x1 y1
+            set next [+ $column 1]
+            if {$next < $columns && $kinds($row,$next) eq "U"} {
+                set y [middle $cells($row,$column) y]
+                rect metal3 [- $x1 0.5] [- $y 1.0] [+ [lindex $cells($row,$next) 0] 0.5] [+ $y 1.0]
+            }
+            set next [+ $row 1]
+            if {$next < $rows && $kinds($next,$column) eq "U"} {
+                set x [middle $plates($row,$column) x]
+                rect metal3 [- $x 1.0] [- $y1 0.5] [+ $x 1.0] [+ [lindex $cells($next,$column) 1] 0.5]
+            }
+        }
     }
-    foreach row {0 1} {
-        set x [+ $centres(1) 2.5]
-        rect metal3 [- $x 1.0] [- [lindex $cells(1,$row) 3] 0.5] \
-            [+ $x 1.0] [+ [lindex $cells(1,[expr {$row + 1}]) 1] 0.5]
-    }
 
-    # Plates down to their tracks
-    foreach {net x} [list outp [+ $centres(0) 2.5] plate [+ $centres(1) 2.5] outn [- $centres(2) 2.5] \
-            refresh_bottom [+ [lindex $refresh_capm 0] 8.0] hold_bottom [+ [lindex $hold_capm 0] 6.0]] {
+    # Plates down to their tracks. A dropped column and its mirror take a met4 wire down the gap
+    # outside their strips, then metal3 from a via3 that keeps 1.34 um clear of the array's capm.
+    set via_y [- $band_y 1.6]
+    foreach column [concat $drop_columns [lmap c $drop_columns {expr {$columns - 1 - $c}}]] {
+        set side [expr {$column < $columns / 2 ? -1 : 1}]
+        set edge [lindex $cells(0,$column) [expr {$side < 0 ? 0 : 2}]]
+        set x [+ $edge [* $side 0.6]]
+        set inner [- $edge [* $side 0.4]]
+        set top $via_y
+        for {set row 0} {$row < $rows} {incr row} {
+            if {$kinds($row,$column) eq "D"} continue
+            set net [dict get $array_nets $kinds($row,$column)]
+            set top [middle $cells($row,$column) y]
+            rect metal4 [min $x $inner] [- $top 1.0] [max $x $inner] [+ $top 1.0]
+        }
+        vwire metal4 $x $via_y $top 0.5
+        via 3 $x $via_y
+        vwire metal3 $x $via_y [- [source_y $net] 0.2]
+        via 2 $x [source_y $net]
+        tap source $net $x
+    }
+    foreach {net x} [list refresh_bottom [+ [lindex $refresh_capm 0] 8.0] \
+            hold_bottom [+ [lindex $hold_capm 0] 6.0]] {
         vwire metal3 $x [+ $band_y 0.5] [- [source_y $net] 0.2]
         via 2 $x [source_y $net]
         tap source $net $x
     }
-    set cmfb_x [expr {([lindex $cells(1,0) 2] + [lindex $cells(2,0) 0]) / 2.0}]
     foreach {net x top} [list refresh_top [+ [lindex $refresh_capm 0] 3.0] [+ $band_y 0.9] \
-            cmfb $cmfb_x [- $band_y 0.5]] {
+            cmfb [middle $plates(0,$cmfb_column) x] [middle $cells(0,$cmfb_column) y]] {
         vwire metal4 $x [- [source_y $net] 0.25] $top 0.8
         via 3 $x [source_y $net]
         via 2 $x [source_y $net]
         tap source $net $x
     }
-
-    # cmfb leaves through the top of Chold
-    set x [- [lindex $hold_capm 2] 2.5]
-    rect metal4 $x [- [lindex $hold_capm 3] 0.5] [+ $x 1.0] $cell_top
-    pin cmfb metal4 $x [- $cell_top 1.0] [+ $x 1.0] $cell_top
 
     variable hold_right [lindex $hold 2]
 }
