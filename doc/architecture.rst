@@ -41,21 +41,33 @@ reset and ``vss`` in amplify) supplies the step of ``cmfb`` between the phases.
 Cells
 -----
 
-Leaf cells are xschem schematics in ``cells/``, netlisted by the Makefile. The top level
-``cells/stage.spice`` is hand-written SPICE with estimated wire loads.
+Leaf cells are xschem schematics in ``cells/``, netlisted by the Makefile. The opamp, the
+sampling network and the CMFB are drawn together as one cell, ``core`` (``cells/core.spice``,
+hand-written, joins the three). The top level ``cells/stage.spice`` is hand-written SPICE with
+estimated wire loads for the routing outside the core.
 
 ========  ==========================================================================
 Cell      Ports
 ========  ==========================================================================
 bias      vdd vss pbias nbias
 opamp     vdd vss vgp vgn outp outn tail cmfb pbias ph1 ph1b
-cmfb      vdd vss tail cmfb outp outn pbias vcm precharge ph1 ph1b ph2 ph2b
-          q1 q1b q2 q2b
+cmfb      vdd vss tail cmfb outp outn pbias vg_ref precharge ph1 ph1b ph2 ph2b
+          q1 q1b q2 q2b plate_preset
 sampler   vss vgp vgn outp outn xp xn ph1 ph1e ph2
+core      vdd vss vgp vgn oap oan outp outn xp xn tail cmfb pbias vg_ref
+          plate_preset precharge ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b
+vgref     vss vcm vg_ref plate_preset
 divider   vdd vss inp inn xp xn ph2 short_inputs
 mux       vdd vss outp outn vgp vgn atest mux_en mux_sel0 mux_sel1 ph1e
 clockgen  vdd vss clk hold_reset hold_amplify ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b
 ========  ==========================================================================
+
+The opamp has a tail of eight units (8 uA), a pair of sixteen pfet_01v8_lvt devices
+(W = 5 um, L = 1 um, 0.5 uA each, the replica's density), nfet_01v8_lvt loads of
+W = 64 um, L = 2 um, a cascoded second stage of W = 106 um with six source units a side,
+25 um Miller capacitors with 40 um nulling resistors, and one 30 um reset capacitor a side on
+the Miller node. The sampling units are 23.5 um (1.1 pF at tt), and C3 and C4 are three and
+twenty units of 4 um.
 
 ``pbias`` is the gate voltage at which a pfet_01v8_lvt of W = 4 um, L = 3 um carries 1 uA at
 the typical corner, and ``nbias`` the same for an nfet_01v8 of W = 1 um, L = 3 um. Every
@@ -115,12 +127,17 @@ Cascoded second stage.
   L = 3 um gave only 35 dB of A2cm and 65 dB of open-loop gain. The second stage is an
   nfet_01v8_lvt at L = 2 um with an lvt cascode whose gate sits on ``tail``. The tail
   tracks the pair's source-gate voltage, so the cascode needs no bias branch of its own.
-  The loads are wider (W = 40 um, L = 2 um), which lowers their VGS and gives the pair
-  more VSD. The stage then has 74 to 79 dB of open-loop gain and 40 to 44 dB of A2cm over
-  the corners. In reset the output sits at 0.15 V and the cascode closes, which is why
-  the second stage is 13/5 of the load: that ratio balances it with ``cmfb`` close to
-  ``pbias`` at the reset level, so a held reset and a clocked one end at the same
-  virtual-ground level.
+  The loads are wide (W = 64 um, L = 2 um for 4 uA), which keeps their VGS low and gives
+  the pair more VSD (229 mV at ff_hot). The stage then has 76 to 80 dB of open-loop gain
+  and 42 to 45 dB of A2cm over the corners. In reset the output sits at 0.15 V and the
+  cascode closes. The second stage (W = 106 um) is sized so that it balances its six
+  source units with ``cmfb`` close to ``pbias`` at that level, so a held reset and a
+  clocked one end at the same virtual-ground level.
+
+vg_ref ladder in a cell of its own.
+  The resistor ladder that makes ``vg_ref`` and ``plate_preset`` from ``vcm`` takes no part
+  in matching or in the loops, and is 4 mm of res_high_po. It is the schematic cell
+  ``vgref`` beside the drawn core, so the core's layout stays compact.
 
 No ``ibias_cmfb`` or ``nbias`` load in the core.
   The replica's tail is a PMOS unit on ``pbias`` like the opamp's tail, so the bias cell
@@ -130,3 +147,52 @@ Settling reference.
   Settling is measured against the same step with the amplify phase stretched to 10 us
   in the same run, not against the output at the end of a normal amplify phase. A slow
   tail would otherwise hide behind its own reference.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, so ``benches/noise.py`` estimates the input-referred
+noise from ``.noise`` at the operating point of each phase. At the end of reset the reset
+switches open and freeze the charge on each virtual ground, which is what the output shows in
+amplify. The reset term is therefore the noise of that charge: the sum of C (v(vg) - v(plate))
+over every capacitor on the virtual ground, divided by Cf, taken differentially. The amplify
+term is the output noise at the amplify operating point. Both are referred to the input by the
+signal gain C1/Cf = 2 and added as powers.
+
+Each source is counted once. Every device, switches and resistors included, stays in the reset
+integral and no kT/C is added on top. The passive share (switches, divider, the 1 kOhm
+sources and the input short) is printed beside it from ngspice's per-device contributions, as
+the kT/C part. At ss_hot it reads 85 uV against 97 uV for kT(C1 + C2 + Cf)/Cf^2 by hand,
+because the C2 ground switch's noise reaches the frozen charge only through the reset loop's
+bandwidth and not its own much wider one.
+
+The estimate leaves out the input pair's gate capacitance on the virtual grounds (about 0.7%
+of their capacitance) and adds the reset and amplify terms as independent, while the output
+in fact sees their difference at low frequency.
+
+Drawn core
+----------
+
+The core (``layout/core.tcl``, one Magic script, ``make layout``) places the opamp above the
+sampling array and the CMFB below it. The sampling units of both sides are one
+common-centroid array of two rows of five with a ring of dummies, top plates on the virtual
+grounds. The input pair is a common-centroid array over two rows (A B B A A B B A and its
+mirror) with end dummies, and the tail units sit in one row with end dummies. The halves are
+mirror images about the vertical axis. The virtual grounds run on met5 from the array to the
+pair's gates, away from the phase lines, and each output is two nets with a pin each: ``oap``
+and ``oan`` on the opamp side, ``outp`` and ``outn`` on the network side, joined in ``stage``
+and through the loop-gain probe in the stability testbench.
+
+``signoff/core.toml`` checks the core and its three sections for DRC (Magic's full rules and
+the kit's KLayout deck) and LVS, extracts capacitance, and holds the core's open-loop gain
+(row core_dc_gain). ``signoff/stage.toml`` gives ``core`` its layout, so every stage row runs
+on the extracted core. Magic's extraction adds about 4.4% to every MIM unit (the met4 over
+met3 overlap inside the device), the same on all units, so the capacitor ratios hold.
+
+Crossed corners
+---------------
+
+Besides the five sign-off corners, every block testbench was run once at nine crossed
+corners (ss with low resistors and capacitors, ff with high ones, sf and fs at 1.1 V, ff at
+1.1 V and 70 C). ``doc/corners.rst`` has the figures. The opamp loses its pair headroom and
+its gain at fs and 70 C, and those cases are rows of ``signoff/crossed.toml``, open.

@@ -54,7 +54,7 @@ netlists with the kit's SPICE models and no mismatch.
 
 The cases that failed are kept as rows of the configuration (see below), so
 ``signoff run signoff/crossed.toml`` reruns the opamp and cmfb testbenches at those rows'
-corners only. That takes about 6 s and ends in SIGNOFF FAIL while the rows fail. Note that
+corners only. That takes about 6 s and ends in SIGNOFF OPEN, with the failing rows listed in the open items of ``signoff/pending``. Note that
 the ``signoff`` target of the Makefile runs every configuration in ``signoff/``, this one
 included.
 

@@ -102,9 +102,9 @@ Second review
        row on its own. A layout that adds 4 fF between ``outp`` and ``vgp`` grows Cf from
        750 to 754 fF and costs 0.53% of gain, which no row would see.
      - misses gain_error after layout
-     - Not built yet. The core (opamp, sampler, cmfb) is to be drawn as one cell, and its
-       configuration runs the step testbench with the extracted core inside the stage.
-     - pending: the drawn core and its configuration
+     - The core (opamp, sampler, cmfb) is drawn as one cell, and every stage row, step
+       included, runs with its extracted netlist inside the stage (DR-12).
+     - step ``gain_error_pct`` and ``t_settle_us`` on the extracted core at every corner
    * - R2-2
      - Settling was measured against the output at the end of amplify, 0.3 us after the
        limit. A tail with a 1 us time constant and 1.9 mV left at 2.2 us reads as settled
@@ -131,3 +131,84 @@ Second review
      - The mux closes a virtual-ground channel only while ``ph1e`` is high.
      - muxread ``vod_shift_mv`` (row mux_amplify_vg_read) and hold
        ``hold_atest_error_mv`` (row hold_reset_readout) at every corner
+
+After the first circuit
+-----------------------
+
+The first circuit's netlists, testbenches and sign-off figures were read against the plan,
+and a second review read the revised plan. These findings and what was done about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - The noise estimate took the reset-phase noise as a voltage on the virtual grounds
+       and added kT/C on top; the weak-inversion loads double the pair's noise. The first
+       circuit read 386.5 uV at ss_hot.
+     - misses noise
+     - Estimate on the charge frozen on the virtual grounds; opamp redesigned for noise
+       (tail of eight units, sixteen-device pair, larger Miller capacitor, 23.5 um sampling
+       units). 212.3 uV at ss_hot on the schematic after three recorded attempts; the row
+       stays open with its analysis.
+     - noise ``vn_input_uv`` at ss_hot; ``tests/test_noise.py``
+   * - DR-11
+     - At ss_cold the virtual grounds ended every reset 6.4 to 6.5 mV from ``vg_ref``, so the
+       startup testbench never saw the stage ready.
+     - degrades start-up
+     - Cause found: a static 4.4 mV from the tail units' 0.28 V of VSD at 1.1 V and 0 C
+       (the sources carry 2.5% more relative to tt) plus the reset-phase CM settling
+       residue. With the O-CMEC ratio reset for the output common mode the clocked residue
+       is gone; the held error stays 4.2 mV at ss_cold.
+     - startup ``t_ready_us`` and hold ``hold_vg_error_mv`` at every corner
+   * - DR-12
+     - Estimated wire loads stood in for the core's wiring; 4 fF between an output and its
+       virtual ground moves the gain by 0.5%.
+     - misses gain_error after extraction
+     - Opamp, sampler and CMFB drawn as one cell ``core``; every stage row runs on its
+       extracted netlist. Extra coupling from a virtual ground to its output: 0.6 fF.
+     - every stage row on the extracted core; ``signoff/core.toml``
+   * - DR-13
+     - The mux's output channel is about 590 kOhm at ss_cold, too slow for a readout near
+       0.86 V.
+     - degrades the production test
+     - Not built yet; belongs to the test-mode testbench with the sequencer.
+     - pending: test-mode testbench
+   * - DR-14
+     - The revised estimate still counted the sampling noise twice.
+     - misses noise
+     - One route: every device in the reset integral, no kT/C added, passive share
+       printed from the per-device sum (85 uV at ss_hot against 97 uV by hand).
+     - noise ``vn_passive_uv``; known-answer test of a switch into a capacitor
+   * - DR-15
+     - Loads moved to strong inversion would leave the pair no VSD at ff_hot.
+     - bounds the noise levers
+     - Loads kept in weak inversion (W = 64 um for 4 uA); pair VSD at least 229 mV at
+       the sign-off corners. At the crossed corner fs_hot it is 109 mV (open row of
+       ``signoff/crossed.toml``).
+     - stability ``pair_vsd_mv`` and ``dc_gain_db`` at every corner
+   * - DR-16
+     - With opamp, sampler and CMFB in one cell the loop-gain probe had no place.
+     - phase margin rows cannot run on the extracted core
+     - Each output drawn as two nets with a pin each (``oap``/``outp``, ``oan``/``outn``),
+       joined in ``stage`` and through the probe; ``tail`` and ``cmfb`` are pins; the
+       first-stage outputs and C2 bottom plates are labelled.
+     - stability on the extracted core at every corner
+   * - DR-17
+     - Gain error read at the input pins during amplify is 0.62% off, because S1 loads the
+       pins through the source.
+     - misreads gain_error
+     - The step script reads the pins at the end of reset. A test with pins that sag by
+       0.6% in amplify shows the figure unmoved.
+     - ``tests/test_step.py``
+   * - DR-18
+     - Two periods of precharge end as the bias arrives at ss_cold.
+     - degrades function after power-up
+     - Belongs to the sequencer (six periods of precharge) and its power-up runs; not built
+       yet.
+     - pending: sequencer, function and startup with its power-up logic

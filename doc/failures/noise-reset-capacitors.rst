@@ -17,8 +17,8 @@ raised the loop only to 184 kHz, so the loop is limited by the load on the outpu
 divider onto ``cmfb``.
 
 The opamp keeps the eight-unit tail, the sixteen-device pair, the wider loads and the larger
-Miller capacitor, and has one reset capacitor a side again, on the Miller node (third attempt,
-noise-third-attempt.rst).
+Miller capacitor, and has one reset capacitor a side again, on the Miller node, which is the
+third attempt.
 
 Seen in scratch copies of the step bench at ss_cold that save ``vgp``, ``vgn``, ``tail``,
 ``cmfb``, ``pbias``, ``vg_ref`` and ``tail_ref``, and in scratch stability runs.
