@@ -74,7 +74,7 @@ typical: $(TABLES)
 	@for table in $(TABLES); do tail -n +3 $$table; done
 
 # A missed row makes signoff sim exit non-zero; the table must still be written
-build/signoff/stage.sim.%/spec/table.md: $(NETLISTS) FORCE
+build/signoff/stage.sim.%/spec/table.md: $(NETLISTS) layout/core.mag FORCE
 	@mkdir -p build/signoff
 	-signoff sim signoff/stage.toml $* --corner tt --samples 0 > build/signoff/stage.sim.$*.log 2>&1
 	@test -s $@ || (cat build/signoff/stage.sim.$*.log; echo "$*: no results table"; exit 1)

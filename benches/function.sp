@@ -48,7 +48,7 @@ xh vdd 0 sigp sign vcmsrc clk 0 0 pre 0 0 0 0 outp outn atest inp inn harness
 .save v(outp) v(outn) v(inp) v(inn) v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.cmfb) v(xh.xstage.tail)
 
 .control
-tran 2n 75.1u
+tran 2n 75.1u 0 10n
 
 * Input at the end of reset, output at the end of amplify
 let vid = v(inp) - v(inn)

@@ -22,7 +22,7 @@ xh vdd 0 sigp sign vcmsrc clk hold 0 pre 0 en 0 sel1 outp outn atest inp inn har
 .save v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.vg_ref) v(atest) v(outp) v(outn)
 
 .control
-tran 5n 100u
+tran 5n 100u 0 20n
 let vod = v(outp) - v(outn)
 let vgcm = (v(xh.xstage.vgp) + v(xh.xstage.vgn))/2
 

@@ -22,7 +22,7 @@ xh vdd 0 sigp sign vcmsrc clk 0 hold pre 0 en 0 sel1 outp outn atest inp inn har
 .save v(outp) v(outn) v(atest)
 
 .control
-tran 5n 65u
+tran 5n 65u 0 20n
 let vod = v(outp) - v(outn)
 
 * Output before and after the attempted virtual-ground read

@@ -21,7 +21,7 @@ xh vdd 0 sigp sign vcmsrc clk 0 0 pre 0 0 0 0 outp outn atest inp inn harness
 .save v(outp) v(outn) v(clk)
 
 .control
-tran 2n 355.2u 35u
+tran 2n 355.2u 35u 10n
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr.dat v(clk) v(outp) v(outn)

@@ -18,7 +18,7 @@ xh vdd 0 sigp sign vcmsrc clk 0 0 pre 0 0 0 0 outp outn atest inp inn harness
 .save v(xh.xstage.pbias) v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.vg_ref) v(vdd)
 
 .control
-tran 5n 60u
+tran 5n 60u 0 20n
 
 * Bias: the source-gate voltage of the PMOS unit within 1% of its final value
 let vsg = v(vdd) - v(xh.xstage.pbias)

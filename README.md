@@ -10,22 +10,23 @@ mode at 0.6 V (Sin, U and Martins, Generalized Circuit Techniques for Low-Voltag
 High-Speed Reset- and Switched-Opamps, Sections II to IV).
 
 ```
-            1k   +----------+ xp  +-----------------------+ outp
-  inp  ---/\/\---| divider  |-----|  sampler              |------+---> SAR (2 pF)
-  inn  ---/\/\---| r = 5/16 |-----|  C1 C2 Cf, switches   |---+--|---> SAR (2 pF)
-                 +----------+ xn  +-----------------------+   |  |
-                   S1 on ph2        vgp | vgn      ^ ^        |  |
-                                        v          | |        |  |
-                                  +-----------------------+   |  |
-                                  | opamp, two-stage      |---+--+
-                                  | Miller, PMOS lvt pair |
-                                  +-----------------------+
-                                     tail |   ^ cmfb
-                                          v   |
-  vcm ---/\/\-------------------> +-----------------------+
-                                  | cmfb: replica pair,   |<-- outp, outn (O-CMEC)
-                                  | VG-CMFB, O-CMEC       |
-                                  +-----------------------+
+            1k   +----------+ xp   . . . . . . core (drawn) . . . . . . . .
+  inp  ---/\/\---| divider  |------:-| sampler               |  outp    :
+  inn  ---/\/\---| r = 5/16 |------:-| C1 C2 Cf, switches    |-----+----:--> SAR (2 pF)
+                 +----------+ xn   : +-----------------------+  outn |    :
+                   S1 on ph2       :   vgp | vgn      ^ ^           |    :
+                                   :       v          | | oap, oan  |    :
+                                   : +-----------------------+      |    :
+                                   : | opamp, two-stage      |------+    :
+                                   : | Miller, PMOS lvt pair |           :
+                                   : +-----------------------+           :
+                                   :    tail |   ^ cmfb                  :
+                                   :         v   |                       :
+  vcm --/\/\--> vgref --vg_ref-----:>+-----------------------+           :
+                                   : | cmfb: replica pair,   |<- outp, outn (O-CMEC)
+                                   : | VG-CMFB, O-CMEC       |           :
+                                   : +-----------------------+           :
+                                   . . . . . . . . . . . . . . . . . . . .
   clk, hold_reset, hold_amplify --> clockgen --> ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b
   bias (constant gm) --> pbias         mux: outp outn vgp vgn --> atest
 ```
@@ -96,13 +97,17 @@ full DRC), and redraw its picture from the GDS (needs `PYTHON_EXE` with the KLay
 | Path | Contents |
 |---|---|
 | cells/*.sch | leaf cells as xschem schematics |
-| cells/stage.spice | the stage, hand-written SPICE with estimated wire loads |
+| cells/core.spice | the drawn core: opamp, sampler and cmfb |
+| cells/stage.spice | the stage, hand-written SPICE with estimated wire loads outside the core |
 | benches/*.sp | stage testbenches, plain ngspice decks |
 | benches/blocks/*.sp | block testbenches used while designing |
 | benches/post/ | measurement scripts: settling and gain, loop gain, FFT |
-| benches/noise.py | noise estimate from .noise and kT/C |
+| benches/noise.py | noise estimate from .noise, on the charge frozen on the virtual grounds |
 | layout/core.tcl | the core's layout: opamp, sampler and cmfb sections and their wiring |
 | layout/picture.py | the layout picture in doc/layout/ |
-| signoff/ | configuration, locked limits and the open items |
+| signoff/stage.toml | every stage row, on the extracted core, at the five corners |
+| signoff/core.toml | the drawn core: DRC, LVS, extraction, its open-loop gain, the layout fault |
+| signoff/crossed.toml | block testbenches at crossed corners, with the rows that fail there |
+| signoff/pending | the open items |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
-| doc/ | architecture, design review and design failures |
+| doc/ | architecture, design review, crossed corners, design failures, layout picture |
