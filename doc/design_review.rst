@@ -154,7 +154,8 @@ and a second review read the revised plan. These findings and what was done abou
      - misses noise
      - Estimate on the charge frozen on the virtual grounds; opamp redesigned for noise
        (tail of eight units, sixteen-device pair, larger Miller capacitor, 23.5 um sampling
-       units). 212.3 uV at ss_hot on the schematic after three recorded attempts; the row
+       units). 212.3 uV at ss_hot on the schematic, 212.5 uV on the extracted core, after
+       three recorded attempts; the row
        stays open with its analysis.
      - noise ``vn_input_uv`` at ss_hot; ``tests/test_noise.py``
    * - DR-11
@@ -164,7 +165,7 @@ and a second review read the revised plan. These findings and what was done abou
      - Cause found: a static 4.4 mV from the tail units' 0.28 V of VSD at 1.1 V and 0 C
        (the sources carry 2.5% more relative to tt) plus the reset-phase CM settling
        residue. With the O-CMEC ratio reset for the output common mode the clocked residue
-       is gone; the held error stays 4.2 mV at ss_cold.
+       is gone; on the extracted core the held error is 4.0 mV at ss_cold and 4.6 mV at ff_hot.
      - startup ``t_ready_us`` and hold ``hold_vg_error_mv`` at every corner
    * - DR-12
      - Estimated wire loads stood in for the core's wiring; 4 fF between an output and its

@@ -24,12 +24,13 @@ The dynamic part is the common-mode loop in reset. Its unity-gain frequency at s
 about 150 kHz, so the 0.45 V step of the output common mode at each reset is not finished when
 reset ends, and that residue added about 2 mV in the first circuit.
 
-With the present opamp and the O-CMEC ratio set for the output common mode (C4/C3 = 20/3), the
-charge that ``cmfb`` receives at the start of reset brings the outputs to their reset level
-before reset ends. The startup testbench now reads the stage ready at 12.5 us at ss_cold (the
-virtual grounds end the last reset 0.1 mV from ``vg_ref``), and a real time at every corner.
-The held error is 4.2 mV at ss_cold, within the hold_reset_vg row's 5 mV.
+With the present opamp and the O-CMEC ratio set for the output common mode (C4/C3 = 20/3),
+the charge that ``cmfb`` receives at the start of reset brings the outputs to their reset level
+before reset ends. On the extracted core the startup testbench now reads the stage ready at
+12.5 us at every corner, with the last reset ending 3.6 mV from ``vg_ref`` at ss_cold and
+4.0 mV at ff_hot. The held error is 4.0 mV at ss_cold and 4.6 mV at ff_hot, within the
+hold_reset_vg row's 5 mV but with little margin.
 
-Seen in `signoff sim signoff/stage.toml startup` and `hold`, and in scratch copies of the
+Seen in `signoff run signoff/stage.toml` on the extracted core, and in scratch copies of the
 step and hold benches that save ``vgp``, ``vgn``, ``tail``, ``cmfb``, ``pbias``, ``vg_ref`` and
 ``tail_ref``.
