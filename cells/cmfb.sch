@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 120 -30 0 0 {name=l54 sig_type=std_logic lab=tail_ref}
 C {devices/lab_pin.sym} 120 -90 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 -60 0 0 {name=l56 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 120 -60 2 0 {name=l57 sig_type=std_logic lab=vdd}
-T {about 1.2 uA, near the pair density} 150 -80 0 0 0.3 0.3 {}
-T {W = 4.95 centres the held-reset virtual ground between ss_cold (high) and ff_hot (low)} 150 -55 0 0 0.3 0.3 {}
+T {one bias unit, 0.5 uA a device like the pair} 150 -80 0 0 0.3 0.3 {}
+T {the same unit as the opamp tail, so the densities track at every corner} 150 -55 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 60 0 0 {name=Mrefp W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l58 sig_type=std_logic lab=ref_drain_p}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l59 sig_type=std_logic lab=tail_ref}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 220 150 0 0 {name=l70 sig_type=std_logic lab=ref_drain_n
 C {devices/lab_pin.sym} 220 210 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 180 0 0 {name=l72 sig_type=std_logic lab=ref_drain_n}
 C {devices/lab_pin.sym} 220 180 2 0 {name=l73 sig_type=std_logic lab=vss}
-T {diode loads at the first stage density (W = 40 / 2 at 2.5 uA)} 0 240 0 0 0.3 0.3 {}
+T {diode loads near the first-stage load density (W = 10 / 2 at 0.5 uA)} 0 240 0 0 0.3 0.3 {}
 T {so the replica VSD matches the pair} 0 270 0 0 0.3 0.3 {}
 T {hold and refresh, Cr = Ch = 1 pF} 450 -160 0 0 0.3 0.3 {}
 T {transmission gates 2 / 0.15 and 4 / 0.35 um, 0.13 Mohm worst at ss_cold 1.1 V} 450 -130 0 0 0.3 0.3 {}
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 1250 580 0 0 {name=l912 sig_type=std_logic lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 550 0 0 {name=C4u6 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 520 0 0 {name=l909 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1150 580 0 0 {name=l910 sig_type=std_logic lab=plate}
-T {C3 = 3 units, C4 = 20 units of 4 um (about 0.1 pF and 0.7 pF). C4 = 6 C3 would pass no shift. 20/3 centres the output common mode over the corners, at about 36 mV per C3/3 of C4. One unit size, so the ratio holds over process.} 450 510 0 0 0.3 0.3 {}
+T {C3 = 3 units, C4 = 20 units of 4 um (about 0.1 pF and 0.7 pF). C4 = 6 C3 would pass no shift. 20/3 centres the output common mode over the corners; one 6.9 um unit of C4 moved it by about 36 mV. One unit size, so the ratio holds over process.} 450 510 0 0 0.3 0.3 {}
 T {set again whenever the second stage changes} 450 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 450 0 0 {name=Mplate_ref W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l132 sig_type=std_logic lab=plate}

@@ -16,7 +16,7 @@ C {devices/ipin.sym} -600 -380 0 0 {name=p9 lab=pbias}
 C {devices/ipin.sym} -600 -340 0 0 {name=p10 lab=ph1}
 C {devices/ipin.sym} -600 -300 0 0 {name=p11 lab=ph1b}
 T {ph1b unused, kept for the port order} -640 -220 0 0 0.3 0.3 {}
-T {tail, five bias units} 0 -860 0 0 0.4 0.4 {}
+T {tail, eight bias units (8 uA) for the noise budget} 0 -860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -760 0 0 {name=MT1
 L=3
 W=4
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 820 -730 0 0 {name=l901 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 780 -760 0 0 {name=l902 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 820 -790 0 0 {name=l903 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 -760 0 0 {name=l904 sig_type=std_logic lab=vdd}
-T {input pair, n-well on vdd} 0 -560 0 0 0.4 0.4 {}
+T {input pair, sixteen devices at 0.5 uA (the replica density), n-well on vdd} 0 -560 0 0 0.4 0.4 {}
 T {body effect lifts the tail so the pair keeps its VSD at ff_hot} 0 -530 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -440 0 0 {name=MA1
 L=1
@@ -452,7 +452,7 @@ C {devices/lab_pin.sym} 1320 -280 0 0 {name=l918 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 1360 -310 0 0 {name=l919 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1360 -280 0 0 {name=l920 sig_type=std_logic lab=vdd}
 T {loads set their own output CM} 0 -240 0 0 0.4 0.4 {}
-T {W/L of 20 keeps the load VGS low, for pair VSD at ff_hot} 0 -210 0 0 0.3 0.3 {}
+T {W/L of 32 at 4 uA keeps the load VGS low, for pair VSD at ff_hot} 0 -210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=MLP
 L=2
 W=64
@@ -724,8 +724,8 @@ C {devices/lab_pin.sym} 2220 -530 0 0 {name=l111 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2180 -560 0 0 {name=l112 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2220 -590 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 -560 0 0 {name=l114 sig_type=std_logic lab=vdd}
-T {cascoded common source, 13/5 of the load} 1400 -360 0 0 0.4 0.4 {}
-T {13/5 balances the six sources with cmfb near pbias at the 0.15 V reset level, where the cascode is closed. At 12/5 a held reset needed cmfb 10 mV above pbias, and the virtual grounds sat 11 to 15 mV high.} 1400 -330 0 0 0.3 0.3 {}
+T {cascoded common source, 106/64 of the load} 1400 -360 0 0 0.4 0.4 {}
+T {Sized to balance the six sources with cmfb near pbias at the 0.15 V reset level, where the cascode is closed. Each 1% of imbalance moves a held-reset virtual ground by about 3 mV.} 1400 -330 0 0 0.3 0.3 {}
 T {The cascode gates sit on the tail, which tracks the pair VSG and so leaves 0.18 to 0.28 V on the lower device in amplify.} 1400 -300 0 0 0.3 0.3 {}
 T {In reset the output is at 0.15 V and the cascode simply closes.} 1400 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -220 0 0 {name=MNP
@@ -801,8 +801,8 @@ C {devices/lab_pin.sym} 1980 -220 0 0 {name=l150 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2020 -190 0 0 {name=l151 sig_type=std_logic lab=cascn}
 C {devices/lab_pin.sym} 2020 -220 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {Miller compensation} 0 120 0 0 0.4 0.4 {}
-T {Rz about 3/gm2, a LHP zero in both phases} 0 150 0 0 0.3 0.3 {}
-T {Cx joins in reset through a switch at the output, which sits at 0.15 V} 0 175 0 0 0.3 0.3 {}
+T {Rz about 2.6/gm2, a LHP zero in both phases; Cc of 25 um with the eight-unit tail sets the amplify noise band} 0 150 0 0 0.3 0.3 {}
+T {Cx joins in reset through a switch at the output, which sits at 0.15 V. A larger Cx, or one on the first-stage output, loads the common-mode loop in reset.} 0 175 0 0 0.3 0.3 {}
 T {Cx floats in amplify and adds no load} 0 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 280 0 0 {name=RZP
 L=40
