@@ -47,10 +47,49 @@ namespace eval core {
         precharge ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b}
 }
 
+# Drawing primitives shared by the sections, in um
+
+namespace eval shapes {namespace path {::tcl::mathop ::tcl::mathfunc}}
+
+# The um suffix holds whatever units the caller left set
+proc shapes::rect {layer x0 y0 x1 y1} {
+    box values [format %.3fum [min $x0 $x1]] [format %.3fum [min $y0 $y1]] \
+        [format %.3fum [max $x0 $x1]] [format %.3fum [max $y0 $y1]]
+    paint $layer
+}
+
+proc shapes::vwire {layer x y0 y1 {width 0.4}} {
+    set half [/ $width 2.0]
+    rect $layer [- $x $half] $y0 [+ $x $half] $y1
+}
+
+proc shapes::hwire {layer y x0 x1 {width 0.4}} {
+    set half [/ $width 2.0]
+    rect $layer $x0 [- $y $half] $x1 [+ $y $half]
+}
+
+proc shapes::via {level x y} {
+    switch $level {
+        1 {lassign {metal1 metal2 via1 0.13 0.16 0.16} below above cut half low high}
+        2 {lassign {metal2 metal3 via2 0.14 0.185 0.2} below above cut half low high}
+        3 {lassign {metal3 metal4 via3 0.16 0.25 0.2} below above cut half low high}
+        4 {lassign {metal4 metal5 via4 0.59 0.8 0.8} below above cut half low high}
+    }
+    rect $below [- $x $low] [- $y $low] [+ $x $low] [+ $y $low]
+    rect $above [- $x $high] [- $y $high] [+ $x $high] [+ $y $high]
+    rect $cut [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
+}
+
+proc shapes::place {cell name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $name
+}
+
 # Opamp section of the core, drawn with the PDK's device generators
 
 namespace eval opamp {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::shapes}
 
     # Outline (um): the halves are mirrored about x = X
     variable W 188.0
@@ -118,33 +157,7 @@ namespace eval opamp {
     variable ports {vdd vss vgp vgn outp outn tail cmfb pbias ph1 ph1b}
 }
 
-proc opamp::rect {layer x0 y0 x1 y1} {
-    box values [format %.3f [min $x0 $x1]] [format %.3f [min $y0 $y1]] \
-        [format %.3f [max $x0 $x1]] [format %.3f [max $y0 $y1]]
-    paint $layer
-}
 
-proc opamp::vwire {layer x y0 y1 {width 0.4}} {
-    set half [/ $width 2.0]
-    rect $layer [- $x $half] $y0 [+ $x $half] $y1
-}
-
-proc opamp::hwire {layer y x0 x1 {width 0.4}} {
-    set half [/ $width 2.0]
-    rect $layer $x0 [- $y $half] $x1 [+ $y $half]
-}
-
-proc opamp::via {level x y} {
-    switch $level {
-        1 {lassign {metal1 metal2 via1 0.13 0.16 0.16} below above cut half low high}
-        2 {lassign {metal2 metal3 via2 0.14 0.185 0.2} below above cut half low high}
-        3 {lassign {metal3 metal4 via3 0.16 0.25 0.2} below above cut half low high}
-        4 {lassign {metal4 metal5 via4 0.59 0.8 0.8} below above cut half low high}
-    }
-    rect $below [- $x $low] [- $y $low] [+ $x $low] [+ $y $low]
-    rect $above [- $x $high] [- $y $high] [+ $x $high] [+ $y $high]
-    rect $cut [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
-}
 
 proc opamp::pin {name layer x0 y0 x1 y1} {
     variable ports
@@ -216,9 +229,7 @@ proc opamp::generate {type} {
 
 proc opamp::place {type name x y {orient 0}} {
     variable cells
-    box values 0 0 0 0
-    getcell [dict get $cells $type] $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    identify $name
+    shapes::place [dict get $cells $type] $name $x $y $orient
 }
 
 # Geometry of a placed fet; flip -1 puts the gate contacts below
@@ -587,6 +598,7 @@ proc draw_opamp {} {
 # All coordinates are in um; the cell spans (0, 0) to (188, 118).
 
 namespace eval sampler {
+    namespace path ::shapes
     variable CAP_W 23.5      ;# unit MIM size (w = l)
     variable PX 27.0         ;# unit pitch in x
     variable PY 26.0         ;# unit pitch in y
@@ -630,25 +642,18 @@ namespace eval sampler {
     }
 }
 
-# Paint one rectangle (um).
-proc sampler::R {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
 
 # Metals from..to over one rectangle, with each via between them inset by 0.2 um.
 proc sampler::stack {x1 y1 x2 y2 from to} {
     for {set m $from} {$m <= $to} {incr m} {
-        R metal$m $x1 $y1 $x2 $y2
-        if {$m < $to} { R via$m [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}] }
+        rect metal$m $x1 $y1 $x2 $y2
+        if {$m < $to} { rect via$m [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}] }
     }
 }
 
 # A labelled rectangle of metal; a port when index is given.
 proc sampler::pin {name layer x1 y1 x2 y2 {index ""}} {
-    R $layer $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     if {$index ne ""} { port make $index }
 }
@@ -656,11 +661,6 @@ proc sampler::pin {name layer x1 y1 x2 y2 {index ""}} {
 proc sampler::ux {c} { variable X0; variable PX; expr {$X0 + $c * $PX} }
 proc sampler::uy {r} { variable Y0; variable PY; expr {$Y0 + $r * $PY} }
 
-proc sampler::place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    identify $name
-}
 
 proc draw_sampler {} {
     namespace eval sampler {
@@ -689,32 +689,32 @@ proc draw_sampler {} {
                     lassign [dict get $unit [list $r $c]] name net
                     place $cap X$name $x $y
                     # top plate: met4 out into the left gap, via4 to the met5 strap
-                    R metal4 [expr {$x - 13.55}] [expr {$y - 1.5}] [expr {$x - 12.0}] [expr {$y + 1.5}]
-                    R via4 [expr {$x - 13.51}] [expr {$y - 1.4}] [expr {$x - 12.33}] [expr {$y + 1.4}]
-                    R metal5 [expr {$x - 13.7}] [expr {$y - $SW / 2}] [expr {$x - 12.0}] [expr {$y + $SW / 2}]
+                    rect metal4 [expr {$x - 13.55}] [expr {$y - 1.5}] [expr {$x - 12.0}] [expr {$y + 1.5}]
+                    rect via4 [expr {$x - 13.51}] [expr {$y - 1.4}] [expr {$x - 12.33}] [expr {$y + 1.4}]
+                    rect metal5 [expr {$x - 13.7}] [expr {$y - $SW / 2}] [expr {$x - 12.0}] [expr {$y + $SW / 2}]
                     # bottom plate: via2 under the right margin, met2 down to the bus
-                    R via2 [expr {$x + 11.15}] [expr {$y - 11.0}] [expr {$x + 11.43}] [expr {$y + 11.0}]
-                    R metal2 [expr {$x + 11.05}] [expr {$y - 11.1}] [expr {$x + 11.55}] [expr {$y + 11.1}]
+                    rect via2 [expr {$x + 11.15}] [expr {$y - 11.0}] [expr {$x + 11.43}] [expr {$y + 11.0}]
+                    rect metal2 [expr {$x + 11.05}] [expr {$y - 11.1}] [expr {$x + 11.55}] [expr {$y + 11.1}]
                     set ty [lindex [dict get $TRACKS $net] 0]
                     if {$r == 1} {
                         set tx [expr {$x + 11.05}]
                     } else {
                         # row 2 passes row 1 under that unit's plate, left of its own via2
                         set tx [expr {$x + 9.8}]
-                        R metal2 $tx [expr {$y - 11.1}] [expr {$x + 11.55}] [expr {$y - 10.6}]
+                        rect metal2 $tx [expr {$y - 11.1}] [expr {$x + 11.55}] [expr {$y - 10.6}]
                     }
-                    R metal2 $tx [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$y - 10.6}]
-                    R via1 [expr {$tx + 0.1}] [expr {$ty - 0.4}] [expr {$tx + 0.4}] [expr {$ty + 0.4}]
+                    rect metal2 $tx [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$y - 10.6}]
+                    rect via1 [expr {$tx + 0.1}] [expr {$ty - 0.4}] [expr {$tx + 0.4}] [expr {$ty + 0.4}]
                 } else {
                     place $cap D_${r}_$c $x $y
                     # dummy: top plate joined to its bottom plate through the via3 strip
-                    R metal4 [expr {$x + 10.7}] [expr {$y - 3.0}] [expr {$x + 12.3}] [expr {$y + 3.0}]
+                    rect metal4 [expr {$x + 10.7}] [expr {$y - 3.0}] [expr {$x + 12.3}] [expr {$y + 3.0}]
                     # met3 bridges make the ring one vss net
                     if {($r == 0 || $r == 3) && $c < 6} {
-                        R metal3 [expr {$x + 12.6}] [expr {$y - 11.9}] [expr {$x + 14.4}] [expr {$y + 11.9}]
+                        rect metal3 [expr {$x + 12.6}] [expr {$y - 11.9}] [expr {$x + 14.4}] [expr {$y + 11.9}]
                     }
                     if {($c == 0 || $c == 6) && $r < 3} {
-                        R metal3 [expr {$x - 12.6}] [expr {$y + 11.9}] [expr {$x + 12.6}] [expr {$y + 14.1}]
+                        rect metal3 [expr {$x - 12.6}] [expr {$y + 11.9}] [expr {$x + 12.6}] [expr {$y + 14.1}]
                     }
                 }
             }
@@ -722,15 +722,15 @@ proc draw_sampler {} {
         # ring to the vss strap at both bottom corners
         foreach c {0 6} {
             set x [ux $c]
-            R via2 [expr {$x + 11.15}] 16.0 [expr {$x + 11.43}] 20.0
-            R metal2 [expr {$x + 11.05}] 12.0 [expr {$x + 11.55}] 20.1
-            R via1 [expr {$x + 11.15}] 12.2 [expr {$x + 11.45}] 12.8
+            rect via2 [expr {$x + 11.15}] 16.0 [expr {$x + 11.43}] 20.0
+            rect metal2 [expr {$x + 11.05}] 12.0 [expr {$x + 11.55}] 20.1
+            rect via1 [expr {$x + 11.15}] 12.2 [expr {$x + 11.45}] 12.8
         }
 
         # --- bus under row 0 --------------------------------------------------------------
         dict for {net t} $TRACKS {
             lassign $t y x1 x2
-            R metal1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+            rect metal1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
         }
 
         # --- switches ---------------------------------------------------------------------
@@ -739,48 +739,48 @@ proc draw_sampler {} {
             place $fet $name $xs $YS
             # guard ring (the substrate tap) to the vss strap, from both sides
             foreach s {-1 1} {
-                R mcon [expr {$xs + $s * 0.875}] [expr {$YS - 0.4}] [expr {$xs + $s * 0.705}] [expr {$YS + 0.4}]
-                R metal1 [expr {$xs + $s * 0.905}] [expr {$YS - 0.46}] [expr {$xs + $s * 0.675}] [expr {$YS + 0.46}]
-                R metal1 [expr {$xs + $s * 0.675}] [expr {$YS - 0.3}] [expr {$xs + $s * 3.0}] [expr {$YS + 0.3}]
-                R metal1 [expr {$xs + $s * 2.6}] [expr {$YS - 0.3}] [expr {$xs + $s * 3.0}] 12.5
+                rect mcon [expr {$xs + $s * 0.875}] [expr {$YS - 0.4}] [expr {$xs + $s * 0.705}] [expr {$YS + 0.4}]
+                rect metal1 [expr {$xs + $s * 0.905}] [expr {$YS - 0.46}] [expr {$xs + $s * 0.675}] [expr {$YS + 0.46}]
+                rect metal1 [expr {$xs + $s * 0.675}] [expr {$YS - 0.3}] [expr {$xs + $s * 3.0}] [expr {$YS + 0.3}]
+                rect metal1 [expr {$xs + $s * 2.6}] [expr {$YS - 0.3}] [expr {$xs + $s * 3.0}] 12.5
             }
             foreach s {-1 1} term [list $left $right] {
                 lassign $term net xd
                 if {$net eq "vss"} {
-                    R metal1 [expr {$xs + $s * 0.905}] [expr {$YS - 0.3}] [expr {$xs + $s * 0.105}] [expr {$YS + 0.3}]
+                    rect metal1 [expr {$xs + $s * 0.905}] [expr {$YS - 0.3}] [expr {$xs + $s * 0.105}] [expr {$YS + 0.3}]
                     continue
                 }
                 # source/drain up over the guard ring, via1, met2 across to its drop
-                R metal1 [expr {$xs + $s * 0.335}] [expr {$YS + 0.5}] [expr {$xs + $s * 0.105}] [expr {$YS + 1.9}]
-                R metal1 [expr {$xs + $s * 0.6}] [expr {$YS + 1.4}] [expr {$xs + $s * 0.105}] [expr {$YS + 1.9}]
-                R via1 [expr {$xs + $s * 0.55}] [expr {$YS + 1.52}] [expr {$xs + $s * 0.29}] [expr {$YS + 1.78}]
-                R metal2 [expr {$xs + $s * 0.6}] [expr {$YS + 1.4}] [expr {$xs + $s * 0.24}] [expr {$YS + 1.9}]
+                rect metal1 [expr {$xs + $s * 0.335}] [expr {$YS + 0.5}] [expr {$xs + $s * 0.105}] [expr {$YS + 1.9}]
+                rect metal1 [expr {$xs + $s * 0.6}] [expr {$YS + 1.4}] [expr {$xs + $s * 0.105}] [expr {$YS + 1.9}]
+                rect via1 [expr {$xs + $s * 0.55}] [expr {$YS + 1.52}] [expr {$xs + $s * 0.29}] [expr {$YS + 1.78}]
+                rect metal2 [expr {$xs + $s * 0.6}] [expr {$YS + 1.4}] [expr {$xs + $s * 0.24}] [expr {$YS + 1.9}]
                 set yb [expr {$YS + 1.4}]
                 if {$net eq "vgp" || $net eq "vgn"} {
                     # to the via stack under the met5 spine
-                    R metal2 [expr {$xd - 0.8}] $yb [expr {$xs + $s * 0.24}] [expr {$YS + 1.9}]
+                    rect metal2 [expr {$xd - 0.8}] $yb [expr {$xs + $s * 0.24}] [expr {$YS + 1.9}]
                     stack [expr {$xd - 0.8}] 11.2 [expr {$xd + 0.8}] 12.8 2 5
-                    R metal2 [expr {$xd - 0.8}] $yb [expr {$xd + 0.8}] 12.8
+                    rect metal2 [expr {$xd - 0.8}] $yb [expr {$xd + 0.8}] 12.8
                 } else {
                     set ty [lindex [dict get $TRACKS $net] 0]
-                    R metal2 [expr {$xd - 0.25}] $yb [expr {$xs + $s * 0.24}] [expr {$YS + 1.9}]
-                    R metal2 [expr {$xd - 0.25}] $yb [expr {$xd + 0.25}] [expr {$ty + 0.5}]
-                    R via1 [expr {$xd - 0.15}] [expr {$ty - 0.4}] [expr {$xd + 0.15}] [expr {$ty + 0.4}]
+                    rect metal2 [expr {$xd - 0.25}] $yb [expr {$xs + $s * 0.24}] [expr {$YS + 1.9}]
+                    rect metal2 [expr {$xd - 0.25}] $yb [expr {$xd + 0.25}] [expr {$ty + 0.5}]
+                    rect via1 [expr {$xd - 0.15}] [expr {$ty - 0.4}] [expr {$xd + 0.15}] [expr {$ty + 0.4}]
                 }
             }
             # gate down to its phase line
             set ly [lindex [dict get $PHASES $gate] 0]
-            R metal1 [expr {$xs - 0.145}] [expr {$ly - 0.3}] [expr {$xs + 0.145}] [expr {$YS - 0.6}]
-            R via1 [expr {$xs - 0.13}] [expr {$ly - 0.13}] [expr {$xs + 0.13}] [expr {$ly + 0.13}]
+            rect metal1 [expr {$xs - 0.145}] [expr {$ly - 0.3}] [expr {$xs + 0.145}] [expr {$YS - 0.6}]
+            rect via1 [expr {$xs - 0.13}] [expr {$ly - 0.13}] [expr {$xs + 0.13}] [expr {$ly + 0.13}]
         }
-        R metal1 0 12.0 $W 13.0
+        rect metal1 0 12.0 $W 13.0
 
         # --- phase lines and their pins ---------------------------------------------------
         dict for {net p} $PHASES {
             lassign $p y x1 x2 xp
-            R metal2 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-            R metal1 [expr {$xp - 0.4}] 0 [expr {$xp + 0.4}] [expr {$y + 0.3}]
-            R via1 [expr {$xp - 0.3}] [expr {$y - 0.2}] [expr {$xp + 0.3}] [expr {$y + 0.2}]
+            rect metal2 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+            rect metal1 [expr {$xp - 0.4}] 0 [expr {$xp + 0.4}] [expr {$y + 0.3}]
+            rect via1 [expr {$xp - 0.3}] [expr {$y - 0.2}] [expr {$xp + 0.3}] [expr {$y + 0.2}]
         }
 
         # --- virtual grounds on met5 -----------------------------------------------------
@@ -788,32 +788,32 @@ proc draw_sampler {} {
         set h [expr {$SW / 2}]; set v [expr {$WV / 2}]
         set y1 [uy 1]; set y2 [uy 2]; set y3 [uy 3]
         set ya 31.5; set yb 22.5            ;# links over the bottom dummy row: vgp on A, vgn on B
-        R metal5  10.2 [expr {$y2 - $h}]  82.0 [expr {$y2 + $h}]   ;# vgp, row 2: C1pa C2pa Cfp
-        R metal5  26.3 [expr {$y1 - $h}]  82.0 [expr {$y1 + $h}]   ;# vgn, row 1: C1nb C2nb Cfn
-        R metal5 107.3 [expr {$y2 - $h}] 177.8 [expr {$y2 + $h}]   ;# vgn, row 2: C2na C1na
-        R metal5 107.3 [expr {$y1 - $h}] 136.0 [expr {$y1 + $h}]   ;# vgp, row 1: C2pb C1pb
+        rect metal5  10.2 [expr {$y2 - $h}]  82.0 [expr {$y2 + $h}]   ;# vgp, row 2: C1pa C2pa Cfp
+        rect metal5  26.3 [expr {$y1 - $h}]  82.0 [expr {$y1 + $h}]   ;# vgn, row 1: C1nb C2nb Cfn
+        rect metal5 107.3 [expr {$y2 - $h}] 177.8 [expr {$y2 + $h}]   ;# vgn, row 2: C2na C1na
+        rect metal5 107.3 [expr {$y1 - $h}] 136.0 [expr {$y1 + $h}]   ;# vgp, row 1: C2pb C1pb
         # spines over the dummy columns, down to the via stacks of the reset switches
-        R metal5  10.2 10.8  11.8 [expr {$y2 + $h}]
-        R metal5 176.2 10.8 177.8 [expr {$y2 + $h}]
+        rect metal5  10.2 10.8  11.8 [expr {$y2 + $h}]
+        rect metal5 176.2 10.8 177.8 [expr {$y2 + $h}]
         # links between the rows, rising in mirrored gaps (c4|c5 for vgp, c1|c2 for vgn)
         set xa [expr {[ux 5] - 14.1}]; set xb [expr {[ux 2] - 14.1}]
-        R metal5  10.2 [expr {$ya - $v}] [expr {$xa + 1.6}] [expr {$ya + $v}]
-        R metal5 $xa [expr {$ya - $v}] [expr {$xa + 1.6}] [expr {$y1 + $h}]
-        R metal5 $xb [expr {$yb - $v}] 177.8 [expr {$yb + $v}]
+        rect metal5  10.2 [expr {$ya - $v}] [expr {$xa + 1.6}] [expr {$ya + $v}]
+        rect metal5 $xa [expr {$ya - $v}] [expr {$xa + 1.6}] [expr {$y1 + $h}]
+        rect metal5 $xb [expr {$yb - $v}] 177.8 [expr {$yb + $v}]
         # vgn passes under link A on met4, in the gap between two dummies
         set lo [expr {$ya - $v - 1.6}]; set hi [expr {$ya + $v + 1.6}]
-        R metal5 $xb [expr {$yb - $v}] [expr {$xb + 1.6}] $lo
-        R via4   [expr {$xb + 0.2}] [expr {$lo - 1.3}] [expr {$xb + 1.38}] [expr {$lo - 0.12}]
-        R metal4 [expr {$xb + 0.18}] [expr {$lo - 1.3}] [expr {$xb + 1.4}] [expr {$hi + 1.3}]
-        R via4   [expr {$xb + 0.2}] [expr {$hi + 0.12}] [expr {$xb + 1.38}] [expr {$hi + 1.3}]
-        R metal5 $xb $hi [expr {$xb + 1.6}] [expr {$y1 + $h}]
+        rect metal5 $xb [expr {$yb - $v}] [expr {$xb + 1.6}] $lo
+        rect via4   [expr {$xb + 0.2}] [expr {$lo - 1.3}] [expr {$xb + 1.38}] [expr {$lo - 0.12}]
+        rect metal4 [expr {$xb + 0.18}] [expr {$lo - 1.3}] [expr {$xb + 1.4}] [expr {$hi + 1.3}]
+        rect via4   [expr {$xb + 0.2}] [expr {$hi + 0.12}] [expr {$xb + 1.38}] [expr {$hi + 1.3}]
+        rect metal5 $xb $hi [expr {$xb + 1.6}] [expr {$y1 + $h}]
         # up to the pins over the top dummy row, mirrored about the centre column
-        R metal5  74.4 [expr {$y2 - $h}]  76.0 [expr {$y3 + $v}]
-        R metal5  74.4 [expr {$y3 - $v}]  90.5 [expr {$y3 + $v}]
-        R metal5  88.9 [expr {$y3 - $v}]  90.5 $H
-        R metal5 112.0 [expr {$y2 - $h}] 113.6 [expr {$y3 + $v}]
-        R metal5  97.5 [expr {$y3 - $v}] 113.6 [expr {$y3 + $v}]
-        R metal5  97.5 [expr {$y3 - $v}]  99.1 $H
+        rect metal5  74.4 [expr {$y2 - $h}]  76.0 [expr {$y3 + $v}]
+        rect metal5  74.4 [expr {$y3 - $v}]  90.5 [expr {$y3 + $v}]
+        rect metal5  88.9 [expr {$y3 - $v}]  90.5 $H
+        rect metal5 112.0 [expr {$y2 - $h}] 113.6 [expr {$y3 + $v}]
+        rect metal5  97.5 [expr {$y3 - $v}] 113.6 [expr {$y3 + $v}]
+        rect metal5  97.5 [expr {$y3 - $v}]  99.1 $H
 
         # --- pins: a labelled rectangle of metal on the cell's edge -----------------------
         set n 0
@@ -845,7 +845,7 @@ proc draw_sampler {} {
 # Common-mode feedback network of the core, drawn with the PDK's device generators
 
 namespace eval cmfb {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::shapes}
 
     # Routing grid (um): tracks, straps and risers are 0.4 wide, stubs as wide as the source strips
     variable pitch 0.8
@@ -945,27 +945,8 @@ namespace eval cmfb {
         q1 q1b q2 q2b plate_preset}
 }
 
-proc cmfb::rect {layer x0 y0 x1 y1} {
-    box values [format %.3f $x0] [format %.3f $y0] [format %.3f $x1] [format %.3f $y1]
-    paint $layer
-}
 
-proc cmfb::via {level x y} {
-    switch $level {
-        1 {set below metal1; set above metal2; set cut via1; set half 0.13; set pads {0.16 0.16}}
-        2 {set below metal2; set above metal3; set cut via2; set half 0.14; set pads {0.185 0.2}}
-        3 {set below metal3; set above metal4; set cut via3; set half 0.16; set pads {0.25 0.2}}
-    }
-    lassign $pads low high
-    rect $below [- $x $low] [- $y $low] [+ $x $low] [+ $y $low]
-    rect $above [- $x $high] [- $y $high] [+ $x $high] [+ $y $high]
-    rect $cut [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
-}
 
-proc cmfb::vwire {layer x y0 y1 {width 0.4}} {
-    set half [/ $width 2.0]
-    rect $layer [- $x $half] [min $y0 $y1] [+ $x $half] [max $y0 $y1]
-}
 
 proc cmfb::source_y {net} {
     variable source_tracks; variable top_row; variable sd_clearance; variable pitch
@@ -1331,7 +1312,7 @@ proc draw_cmfb {} {
 }
 
 # Wiring procs of the opamp section serve the core too
-namespace eval core {namespace path {::tcl::mathop ::tcl::mathfunc ::opamp}}
+namespace eval core {namespace path {::tcl::mathop ::tcl::mathfunc ::shapes}}
 
 proc core::slot {name} { variable slots; dict get $slots $name }
 
@@ -1355,11 +1336,6 @@ proc core::riser {x y0 y1} {
     vwire metal3 $x $y0 $y1
 }
 
-proc core::place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    identify $name
-}
 
 proc draw_core {} {
     foreach file [glob -nocomplain *.mag] {file delete $file}
