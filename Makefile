@@ -7,7 +7,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := bias opamp cmfb sampler divider mux clockgen vgref
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sequencer.spice
+
+STANDARD_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+SLOW_LIBERTY := $(STANDARD_CELLS)/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := function step stability startup sfdr noise leak hold muxread
@@ -24,6 +27,20 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $< > build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no subcircuit $*"; exit 1)
+
+# Sequencer gate netlist on the standard cells, mapped at the slow Liberty view, as a SPICE
+# subcircuit for the stage testbenches. The lpflow and probe cells are left out, as in the
+# stock flow.
+build/logic/sequencer.json: rtl/sequencer.sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p "read_slang $<; synth -top sequencer -flatten; \
+	  dfflibmap -dont_use *lpflow* -liberty $(SLOW_LIBERTY); \
+	  abc -dont_use *lpflow* -dont_use *probe* -liberty $(SLOW_LIBERTY); \
+	  opt_clean -purge; insbuf -buf sky130_fd_sc_hd__buf_2 A X; write_json $@" > /dev/null
+
+build/netlist/sequencer.spice: build/logic/sequencer.json rtl/spice.py
+	@mkdir -p $(@D)
+	$(PYTHON) rtl/spice.py $< $(STANDARD_CELLS)/spice/sky130_fd_sc_hd.spice $@ --top sequencer
 
 # Layout of the core, drawn by Magic in layout/. The script exits 1 on a Tcl error or on
 # any error in Magic's full DRC, but a file that does not parse exits 0, so core.mag must

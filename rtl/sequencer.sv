@@ -1,5 +1,6 @@
 // Power-up and production-test sequencer of the sample-and-hold-and-gain stage.
-// After its reset it holds precharge high for six clock periods while the bias starts, then
+// After its reset it holds precharge high until six whole clock periods have passed since the
+// first clock edge (30 to 35 us after the reset ends) while the bias starts, then
 // leaves the stage in normal clocking. A test request runs a fixed program of slots: held reset
 // with the inputs shorted while the mux reads vgp and vgn, held amplify with the inputs still
 // shorted while it reads outp and outn, one normal period that samples the tester's input, and
@@ -33,8 +34,8 @@ module sequencer #(
     GAIN_OUTN
   } slot_t;
 
-  localparam int WIDTH = $clog2(SLOT_PERIODS > PRECHARGE_PERIODS ? SLOT_PERIODS : PRECHARGE_PERIODS);
-  localparam logic [WIDTH-1:0] LAST_PRECHARGE = WIDTH'(PRECHARGE_PERIODS - 1);
+  localparam int WIDTH = $clog2(SLOT_PERIODS > PRECHARGE_PERIODS + 1 ? SLOT_PERIODS : PRECHARGE_PERIODS + 1);
+  localparam logic [WIDTH-1:0] LAST_PRECHARGE = WIDTH'(PRECHARGE_PERIODS);
   localparam logic [WIDTH-1:0] LAST_PERIOD = WIDTH'(SLOT_PERIODS - 1);
 
   slot_t slot, slot_next;
