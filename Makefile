@@ -15,7 +15,7 @@ SLOW_LIBERTY := $(STANDARD_CELLS)/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := function step stability startup sfdr noise leak hold muxread
 
-.PHONY: all netlist layout layout-png test unit signoff typical clean FORCE
+.PHONY: all netlist layout layout-png logic flow test unit signoff typical clean FORCE
 
 all: netlist
 
@@ -41,6 +41,13 @@ build/logic/sequencer.json: rtl/sequencer.sv
 build/netlist/sequencer.spice: build/logic/sequencer.json rtl/spice.py
 	@mkdir -p $(@D)
 	$(PYTHON) rtl/spice.py $< $(STANDARD_CELLS)/spice/sky130_fd_sc_hd.spice $@ --top sequencer
+
+# Sequencer bench and reset tests in Icarus, and its stock OpenROAD flow into build/flow
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) benches/flow.py
 
 # Layout of the core, drawn by Magic in layout/. The script exits 1 on a Tcl error or on
 # any error in Magic's full DRC, but a file that does not parse exits 0, so core.mag must

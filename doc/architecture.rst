@@ -86,7 +86,8 @@ vcm                                input      0.6 V from the converter, 1 kOhm s
 outp, outn                         output     amplify: 0.6 V common mode, plus or minus 0.5 V
                                               differential; reset: about 0.15 V; 2 pF a side
 clk                                input      200 kHz, 50% duty, 2 ns edges
-precharge                          input      high for about 10 us at power-up only
+precharge                          input      from the sequencer, high for six clock periods
+                                              after power-up only
 hold_reset, hold_amplify,          input      from the sequencer, low in normal operation
 short_inputs, mux_en,
 mux_sel0, mux_sel1
@@ -196,3 +197,61 @@ Besides the five sign-off corners, every block testbench was run once at nine cr
 corners (ss with low resistors and capacitors, ff with high ones, sf and fs at 1.1 V, ff at
 1.1 V and 70 C). ``doc/corners.rst`` has the figures. The opamp loses its pair headroom and
 its gain at fs and 70 C, and those cases are rows of ``signoff/crossed.toml``, open.
+
+Sequencer
+---------
+
+The sequencer (``rtl/sequencer.sv``) is a small state machine on sky130_fd_sc_hd, clocked
+by ``clk``. After ``rst_n`` it holds ``precharge`` high until six whole periods have passed
+since the first rising edge, 30 to 35 us after the reset ends, which covers the bias's
+20 us start-up limit at every corner. On ``test_request`` it runs the production test as
+a fixed program of slots of eight periods:
+
+==============  ======  ==========  ============  ============  ==================
+Slot            Length  hold_reset  hold_amplify  short_inputs  mux reads
+==============  ======  ==========  ============  ============  ==================
+read vgp        8       1           0             1             vgp
+read vgn        8       1           0             1             vgn
+offset, outp    8       0           1             1             outp
+offset, outn    8       0           1             1             outn
+sample          1       0           0             0             nothing
+gain, outp      8       0           1             0             outp
+gain, outn      8       0           1             0             outn
+==============  ======  ==========  ============  ============  ==================
+
+``short_inputs`` rises with the slot that starts the held reset, eight periods before
+``hold_reset`` falls, because with C1 = C2 only the input at the end of reset counts. The
+held amplify on the shorted inputs then shows the offset at the normal output common mode.
+The sample slot is one normal period, so the stage takes the tester's input, and the gain
+slots hold its amplified value. The mux is enabled from the second period of a slot to the
+start of its last, so no selection or phase change meets an open channel, and ``vgp`` and
+``vgn`` are only selected while the reset is held.
+
+Every output is a register. ``hold_reset`` alone is clocked on the falling edge of
+``clk``: raised on the rising edge it would follow ``clk`` by a clock-to-output delay and
+leave a runt amplify phase at the start of each held reset, so it moves while ``clk`` is low
+and falls after ``hold_amplify`` has risen. ``rst_n`` must come from the chip's reset
+synchroniser (asserted at any time, released on ``clk``), because the flow times its release
+as an input on ``clk``.
+
+The function and startup testbenches run the sequencer's gate netlist (Yosys on the slow
+Liberty view, written as SPICE on the kit's cells by ``rtl/spice.py``) at the stage supply
+at every corner, so the stage powers up through the sequencer's precharge. The test-mode
+testbench runs the whole production program at ss_cold and 1.1 V. ``benches/logic.py``
+runs the self-checking testbench around the model and the reset tests in Icarus, and
+``benches/flow.py`` runs the kit's stock OpenROAD flow (``flow/``) and times the routed
+result at ss_n40C_1v28 and ff_n40C_1v95 with a 5% derate, the kit having no Liberty view
+below 1.28 V.
+
+Model
+-----
+
+``model/stage.sv`` is a real-number model of the stage. In reset both outputs rest at the
+reset level, at the start of amplify it takes the input difference (times the share that the
+input short leaves, when ``short_inputs`` is high), and in amplify each output moves from the
+reset level toward vocm +/- (gain x sample + offset)/2 with one time constant. Its mux
+follows the same interlock as the circuit, with a first-order readout into the pad. The
+``model`` command bench (``benches/model.py``) takes the gain, offset, time constant, reset
+level and common mode from a run of the stage at zero and a quarter of full scale at each
+corner, runs the model on the same clock and input in Icarus, and compares the settled
+differential outputs at half and full scale, both signs.

@@ -4,7 +4,8 @@
 // leaves the stage in normal clocking. A test request runs a fixed program of slots: held reset
 // with the inputs shorted while the mux reads vgp and vgn, held amplify with the inputs still
 // shorted while it reads outp and outn, one normal period that samples the tester's input, and
-// held amplify on that sample while the mux reads outp and outn again.
+// held amplify on that sample while the mux reads outp and outn again. Slots change on the
+// rising edge of clk, and hold_reset alone on the falling edge (see below).
 
 module sequencer #(
   parameter int PRECHARGE_PERIODS = 6,
@@ -68,6 +69,7 @@ module sequencer #(
 
   // Outputs of the next slot
   logic hold_reset_next, hold_amplify_next, short_next, select_next, sel0_next, sel1_next;
+  logic hold_reset_slot;
 
   always_comb begin
     hold_reset_next = 1'b0;
@@ -96,7 +98,7 @@ module sequencer #(
       count <= '0;
       powering_up <= 1'b1;
       precharge <= 1'b1;
-      hold_reset <= 1'b0;
+      hold_reset_slot <= 1'b0;
       hold_amplify <= 1'b0;
       short_inputs <= 1'b0;
       mux_en <= 1'b0;
@@ -108,7 +110,7 @@ module sequencer #(
       count <= count_next;
       powering_up <= powering_up_next;
       precharge <= powering_up_next;
-      hold_reset <= hold_reset_next;
+      hold_reset_slot <= hold_reset_next;
       hold_amplify <= hold_amplify_next;
       short_inputs <= short_next;
       mux_en <= select_next && count_next != '0 && count_next != LAST_PERIOD;
@@ -116,6 +118,17 @@ module sequencer #(
       mux_sel1 <= sel1_next;
       test_busy <= slot_next != IDLE;
     end
+  end
+
+  // The clock generator forms amplify as (clk or hold_amplify) and not hold_reset. Raised on
+  // the rising edge, hold_reset would follow clk by a clock-to-output delay and leave a runt
+  // amplify phase at the start of every held reset, so it moves half a period later, while
+  // clk is low. Its fall then meets hold_amplify already high and starts one clean amplify.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      hold_reset <= 1'b0;
+    else
+      hold_reset <= hold_reset_slot;
   end
 
 endmodule
