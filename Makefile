@@ -15,7 +15,7 @@ SLOW_LIBERTY := $(STANDARD_CELLS)/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := function step stability startup sfdr noise leak hold muxread
 
-.PHONY: all netlist layout layout-png logic flow test unit signoff typical clean FORCE
+.PHONY: all netlist layout layout-png logic flow plots test unit signoff typical clean FORCE
 
 all: netlist
 
@@ -29,14 +29,10 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no subcircuit $*"; exit 1)
 
 # Sequencer gate netlist on the standard cells, mapped at the slow Liberty view, as a SPICE
-# subcircuit for the stage testbenches. The lpflow and probe cells are left out, as in the
-# stock flow.
-build/logic/sequencer.json: rtl/sequencer.sv
+# subcircuit for the stage testbenches
+build/logic/sequencer.json: rtl/sequencer.sv rtl/synth.py
 	@mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p "read_slang $<; synth -top sequencer -flatten; \
-	  dfflibmap -dont_use *lpflow* -liberty $(SLOW_LIBERTY); \
-	  abc -dont_use *lpflow* -dont_use *probe* -liberty $(SLOW_LIBERTY); \
-	  opt_clean -purge; insbuf -buf sky130_fd_sc_hd__buf_2 A X; write_json $@" > /dev/null
+	$(PYTHON) rtl/synth.py --liberty $(SLOW_LIBERTY) --log build/logic/synth.log $@
 
 build/netlist/sequencer.spice: build/logic/sequencer.json rtl/spice.py
 	@mkdir -p $(@D)
@@ -73,6 +69,13 @@ doc/layout/core.png: layout/core.mag layout/picture.py
 	  | magic -dnull -noconsole -rcfile $(MAGICRC) core > ../build/layout/gds.log 2>&1
 	@test -s build/layout/core.gds || (cat build/layout/gds.log; echo "no GDS written"; exit 1)
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds $@
+
+# Datasheet plots from the testbenches of a sign-off run. RUN may name several folders, for
+# example the build/signoff/stage.sim.BENCH folders that signoff sim leaves.
+RUN ?= build/signoff/stage
+
+plots:
+	$(PYTHON) doc/plots.py $(RUN) --out doc/plots
 
 # Own tests of the measurement scripts
 unit:

@@ -7,6 +7,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl"))
+import synth  # noqa: E402
+
 WORK = os.path.join("build", "logic")
 TOOLS = ("iverilog", "vvp", "yosys")
 TIMEOUT = 600
@@ -61,23 +64,14 @@ def run(command, log):
 
 
 def synthesize(liberty, netlist):
-    # abc hangs with a long TMPDIR
-    os.environ["TMPDIR"] = "/tmp"
-    script = "; ".join([
-        "read_slang rtl/sequencer.sv",
-        "synth -top sequencer",
-        f"dfflibmap -liberty {liberty} -dont_use *lpflow*",
-        f"abc -liberty {liberty} -dont_use *lpflow*",
-        "opt_clean",
-        f"write_verilog -noattr {netlist}",
-    ])
-    run(["yosys", "-q", "-p", script], os.path.join(WORK, "yosys.log"))
+    try:
+        synth.synthesize(liberty, [netlist], os.path.join(WORK, "yosys.log"))
+    except RuntimeError as error:
+        raise BenchError(str(error)) from None
     with open(netlist) as text:
         cells = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s", text.read(), re.M)
     if not cells:
         raise BenchError(f"{netlist} holds no sky130_fd_sc_hd cells")
-    if any("lpflow" in cell for cell in cells):
-        raise BenchError(f"{netlist} uses lpflow cells")
 
 
 def simulate(name, sources, defines=()):

@@ -387,12 +387,23 @@ def block(log, name):
 def reset_lines(source):
     """Control lines for the reset integral with ngspice's per-device integrals."""
     return [f"noise v({CHARGE_NODE}) {source} {BAND} 1",
-            "echo begin reset", "print all", "echo end reset"]
+            "echo begin reset", "print all", "echo end reset", *density_lines("reset")]
 
 
 def amplify_lines(source):
     return [f"noise v(outp,outn) {source} {BAND}",
-            "echo begin amplify", "print onoise_total", "echo end amplify"]
+            "echo begin amplify", "print onoise_total", "echo end amplify",
+            *density_lines("amplify")]
+
+
+def density_lines(phase):
+    """Output noise density of the last .noise, in V/sqrt(Hz), to noise_PHASE.dat.
+
+    ngspice leaves the integrated plot current after .noise, and the spectrum is the plot
+    before it.
+    """
+    return ["setplot previous", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata noise_{phase}.dat onoise_spectrum"]
 
 
 def reset_integrals(log):

@@ -65,6 +65,24 @@ def test_sampled_switch_noise_is_kt_over_c(tmp_path):
     assert noise.hand_passive(values, 300.15) == pytest.approx(101.8, abs=0.1)
 
 
+def test_reset_density_table_adds_up_to_the_integral(tmp_path):
+    values = unit_values(leaves_of("noise_switch.spice"))
+    text = noise.deck("sampled switch noise", [case("noise_switch.spice")], values,
+                      noise.reset_lines("vxp"))
+    reset, _ = noise.reset_integrals(noise.simulate(text, str(tmp_path), "switch", timeout=60))
+    with open(tmp_path / "noise_reset.dat") as handle:
+        assert handle.readline().split() == ["frequency", "onoise_spectrum"]
+        table = [[float(value) for value in line.split()] for line in handle]
+    frequency = [row[0] for row in table]
+    power = [row[1] ** 2 for row in table]
+    assert frequency[0] == pytest.approx(1.0)
+    assert frequency[-1] == pytest.approx(1e9)
+    assert len(table) == 181
+    integral = sum((frequency[k + 1] - frequency[k]) * (power[k + 1] + power[k]) / 2
+                   for k in range(len(table) - 1))
+    assert math.sqrt(integral) == pytest.approx(reset, rel=0.01)
+
+
 def test_charge_source_reads_inner_plates_by_their_hierarchical_names():
     values = unit_values(leaves_of("noise_switch.spice"))
     source = noise.charge_source(values)

@@ -24,12 +24,17 @@ def output_samples(waves):
     return np.array([value_at(time, vod, end - SAMPLE_LEAD) for end in ends[-POINTS:]])
 
 
-def spectrum_figures(samples, signal_bin=SIGNAL_BIN):
-    """SFDR in dB and output swing of a coherent record, no window."""
+def magnitudes(samples):
+    """Amplitude of each bin of a coherent record, no window, the mean taken out."""
     samples = np.asarray(samples, dtype=float)
     if len(samples) != POINTS:
         raise WaveError(f"{len(samples)} samples, {POINTS} needed")
-    magnitude = np.abs(np.fft.rfft(samples - np.mean(samples))) * 2 / POINTS
+    return np.abs(np.fft.rfft(samples - np.mean(samples))) * 2 / POINTS
+
+
+def spectrum_figures(samples, signal_bin=SIGNAL_BIN):
+    """SFDR in dB and output swing of a coherent record, no window."""
+    magnitude = magnitudes(samples)
     tones = magnitude[1:]
     peak = int(np.argmax(tones)) + 1
     if peak != signal_bin:
