@@ -40,8 +40,10 @@ meas tran reset_off when v(hold_reset)=$&half fall=1
 let short_lead_us = (reset_off - short_on) * 1e6
 print short_lead_us
 
-* Input difference that the short leaves on the divider nodes at the last sample of held reset
-let sample_time = reset_off - 100n
+* Input difference that the short leaves on the divider nodes when the offset readout's
+* held amplify takes its sample
+meas tran offset_start when v(hold_amplify)=$&half rise=1
+let sample_time = offset_start - 100n
 meas tran x_left find x_difference at=$&sample_time
 meas tran pins find pin_difference at=$&sample_time
 let short_left_pct = 100 * abs(x_left / pins)

@@ -67,10 +67,11 @@ First review
        gate of W/L 10 leaves half the difference; raised with ``hold_amplify`` the short
        comes too late.
      - blocks the test sequence
-     - ``short_inputs`` must rise a reset phase ahead of ``hold_reset`` falling (a rule for
-       the sequencer); the divider's gate leaves 2.9% of the difference at ss_cold.
-     - divider block testbench ``short_residue_pct``; the test-mode testbench with the
-       sequencer netlist comes with the sequencer and is pending
+     - ``short_inputs`` rises with the held reset, 16 periods before the held amplify of the
+       offset readout takes its sample; the divider's gate leaves 2.9% of the difference
+       at ss_cold.
+     - test-mode testbench at ss_cold, row test_short_inputs; the sequencer testbench checks
+       the order (``benches/logic.py``) and the logic fault breaks it
    * - DR-8
      - After power-up the CMFB holding capacitor starts at 0 V and the loop takes 32 to
        70 us to converge, with the outputs clipped.
@@ -178,8 +179,10 @@ and a second review read the revised plan. These findings and what was done abou
      - The mux's output channel is about 590 kOhm at ss_cold, too slow for a readout near
        0.86 V.
      - degrades the production test
-     - Not built yet; belongs to the test-mode testbench with the sequencer.
-     - pending: test-mode testbench
+     - The test-mode testbench read ``outp`` at 0.836 V still 52.6 mV low after the 30 us
+       window. The output channels' PMOS went from 0.42 to 1.2 um (leakage 0.70 nA at
+       ff_hot); the window stays six periods.
+     - test-mode testbench at ss_cold, row test_readout; mux_leakage
    * - DR-14
      - The revised estimate still counted the sampling noise twice.
      - misses noise
@@ -210,6 +213,8 @@ and a second review read the revised plan. These findings and what was done abou
    * - DR-18
      - Two periods of precharge end as the bias arrives at ss_cold.
      - degrades function after power-up
-     - Belongs to the sequencer (six periods of precharge) and its power-up runs; not built
-       yet.
-     - pending: sequencer, function and startup with its power-up logic
+     - The sequencer holds precharge for six whole periods after the first clock edge
+       (37.5 us from the start of the ramp in the testbenches); function and startup run its
+       gate netlist on the kit's cells at every corner.
+     - function and startup at every corner (``t_precharge_us``, ``t_ready_us``); the
+       sequencer testbench checks the six periods

@@ -2,10 +2,9 @@
 // After its reset it holds precharge high until six whole clock periods have passed since the
 // first clock edge (30 to 35 us after the reset ends) while the bias starts, then
 // leaves the stage in normal clocking. A test request runs a fixed program of slots: held reset
-// with the inputs shorted while the mux reads vgp and vgn, held amplify with the inputs still
-// shorted while it reads outp and outn, one normal period that samples the tester's input, and
-// held amplify on that sample while the mux reads outp and outn again. Slots change on the
-// rising edge of clk, and hold_reset alone on the falling edge (see below).
+// with the inputs shorted while the mux reads vgp and vgn, two normal periods and then held
+// amplify with the inputs still shorted while it reads outp and outn, one normal period that
+// samples the tester's input, and held amplify on that sample while it reads them again.
 
 module sequencer #(
   parameter int PRECHARGE_PERIODS = 6,
@@ -24,10 +23,14 @@ module sequencer #(
   output logic test_busy
 );
 
-  typedef enum logic [2:0] {
+  // A held reset leaves the virtual grounds a few mV off vg_ref, and a held amplify straight
+  // after it shows that five times over in its common mode. Two normal periods (SETTLE) come
+  // first, so the offset is read at the normal output common mode.
+  typedef enum logic [3:0] {
     IDLE,
     READ_VGP,
     READ_VGN,
+    SETTLE,
     OFFSET_OUTP,
     OFFSET_OUTN,
     SAMPLE,
@@ -58,12 +61,12 @@ module sequencer #(
       count_next = '0;
       if (test_request)
         slot_next = READ_VGP;
-    end else if (slot == SAMPLE || count == LAST_PERIOD) begin
+    end else if (slot == SAMPLE || (slot == SETTLE && count == 1) || count == LAST_PERIOD) begin
       count_next = '0;
       if (slot == GAIN_OUTN)
         slot_next = IDLE;
       else
-        slot_next = slot_t'(slot + 3'd1);
+        slot_next = slot_t'(slot + 4'd1);
     end
   end
 
@@ -81,6 +84,7 @@ module sequencer #(
     case (slot_next)
       READ_VGP:    begin hold_reset_next = 1'b1; short_next = 1'b1; sel1_next = 1'b1; end
       READ_VGN:    begin hold_reset_next = 1'b1; short_next = 1'b1; sel1_next = 1'b1; sel0_next = 1'b1; end
+      SETTLE:      begin short_next = 1'b1; select_next = 1'b0; end
       OFFSET_OUTP: begin hold_amplify_next = 1'b1; short_next = 1'b1; end
       OFFSET_OUTN: begin hold_amplify_next = 1'b1; short_next = 1'b1; sel0_next = 1'b1; end
       GAIN_OUTP:   hold_amplify_next = 1'b1;

@@ -21,18 +21,19 @@ module sequencer_tb;
   localparam real PRECHARGE_MIN = 30000.0;
 
   // Test program, one row a slot
-  localparam int SLOTS = 7;
-  localparam int TEST_PERIODS = 49;
+  localparam int SLOTS = 8;
+  localparam int TEST_PERIODS = 51;
   typedef enum int {NONE, VGP, VGN, OUTP, OUTN} node_t;
 
-  string slot_name[SLOTS] = '{"vgp in held reset", "vgn in held reset", "offset, outp",
-                              "offset, outn", "sample", "gain, outp", "gain, outn"};
-  int slot_periods[SLOTS] = '{8, 8, 8, 8, 1, 8, 8};
-  bit slot_reset[SLOTS] = '{1, 1, 0, 0, 0, 0, 0};
-  bit slot_amplify[SLOTS] = '{0, 0, 1, 1, 0, 1, 1};
-  bit slot_short[SLOTS] = '{1, 1, 1, 1, 0, 0, 0};
-  bit [1:0] slot_select[SLOTS] = '{2'b10, 2'b11, 2'b00, 2'b01, 2'b00, 2'b00, 2'b01};
-  node_t slot_node[SLOTS] = '{VGP, VGN, OUTP, OUTN, NONE, OUTP, OUTN};
+  string slot_name[SLOTS] = '{"vgp in held reset", "vgn in held reset", "settle",
+                              "offset, outp", "offset, outn", "sample", "gain, outp",
+                              "gain, outn"};
+  int slot_periods[SLOTS] = '{8, 8, 2, 8, 8, 1, 8, 8};
+  bit slot_reset[SLOTS] = '{1, 1, 0, 0, 0, 0, 0, 0};
+  bit slot_amplify[SLOTS] = '{0, 0, 0, 1, 1, 0, 1, 1};
+  bit slot_short[SLOTS] = '{1, 1, 1, 1, 1, 0, 0, 0};
+  bit [1:0] slot_select[SLOTS] = '{2'b10, 2'b11, 2'b00, 2'b00, 2'b01, 2'b00, 2'b00, 2'b01};
+  node_t slot_node[SLOTS] = '{VGP, VGN, NONE, OUTP, OUTN, NONE, OUTP, OUTN};
 
   logic clk = 1'b0;
   logic rst_n;
