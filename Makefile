@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := bias opamp cmfb sampler divider mux clockgen vgref
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sequencer.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sequencer.spice build/logic/sequencer_cosim.vvp
 
 STANDARD_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 SLOW_LIBERTY := $(STANDARD_CELLS)/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib
@@ -15,7 +15,7 @@ SLOW_LIBERTY := $(STANDARD_CELLS)/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := function step stability startup sfdr noise leak hold muxread
 
-.PHONY: all netlist layout layout-png logic flow plots test unit signoff typical clean FORCE
+.PHONY: all netlist layout layout-png logic flow plots datasheet test unit signoff typical clean FORCE
 
 all: netlist
 
@@ -32,7 +32,15 @@ build/netlist/%.spice: cells/%.sch
 # subcircuit for the stage testbenches
 build/logic/sequencer.json: rtl/sequencer.sv rtl/synth.py
 	@mkdir -p $(@D)
-	$(PYTHON) rtl/synth.py --liberty $(SLOW_LIBERTY) --log build/logic/synth.log $@
+	$(PYTHON) rtl/synth.py --liberty $(SLOW_LIBERTY) --log build/logic/synth.log $@ build/logic/sequencer.v
+
+build/logic/sequencer.v: build/logic/sequencer.json
+
+# The same gate netlist on the kit's Verilog models, for co-simulation with ngspice
+build/logic/sequencer_cosim.vvp: build/logic/sequencer.v benches/cosim/timescale.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s sequencer -o $@ \
+	  benches/cosim/timescale.v build/logic/sequencer.v \
+	  $(STANDARD_CELLS)/verilog/primitives.v $(STANDARD_CELLS)/verilog/sky130_fd_sc_hd.v
 
 build/netlist/sequencer.spice: build/logic/sequencer.json rtl/spice.py
 	@mkdir -p $(@D)
@@ -73,9 +81,13 @@ doc/layout/core.png: layout/core.mag layout/picture.py
 # Datasheet plots from the testbenches of a sign-off run. RUN may name several folders, for
 # example the build/signoff/stage.sim.BENCH folders that signoff sim leaves.
 RUN ?= build/signoff/stage
+RUN_NAME ?= signoff run signoff/stage.toml
 
 plots:
 	$(PYTHON) doc/plots.py $(RUN) --out doc/plots
+
+datasheet: plots
+	$(PYTHON) doc/results.py $(RUN)/spec/values.csv doc/results.rst --run "$(RUN_NAME)"
 
 # Own tests of the measurement scripts
 unit:

@@ -2,6 +2,7 @@
 
 .include $ROOT/cells/stage.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/cosim/sequencer_cosim.spice
 
 .param vicm = 0.6
 .param step = {0.5/7}
@@ -14,9 +15,10 @@
 .param v6 = {v0 + 6*step}
 .param v7 = 0.25
 
-* Supply ramp, and the chip's power-on reset to the sequencer, released at the end of the ramp
+* Supply ramp, and the chip's power-on reset to the sequencer. The reset follows the
+* supply until its detector wakes at 2 us, then holds the sequencer until the ramp ends.
 vsupply vdd 0 pwl(0 0 5u {vdd})
-vpor rst_n 0 pwl(0 0 5u 0 5.002u {vdd})
+vpor rst_n 0 pwl(0 0 2u {0.4*vdd} 2.002u 0 5u 0 5.002u {vdd})
 
 * Clock: amplify from 7.5 us + 5k us, reset from 10 us + 5k us. Precharge ends at the
 * seventh rising edge (37.5 us), so the staircase starts at 45 us.
@@ -44,8 +46,8 @@ vsign sign 0 pwl(0 {vicm}
 + 80u {vicm - v6/2} 80.002u {vicm - v7/2})
 vvcm vcmsrc 0 {vicm}
 
-* Sequencer on the standard cells, at the stage supply: its power-up precharge only
-xseq vdd 0 clk rst_n 0 pre hold_reset hold_amplify short mux_en mux_sel0 mux_sel1 busy sequencer
+* Sequencer, its gate netlist co-simulated: its power-up precharge only
+xseq vdd 0 clk rst_n 0 pre hold_reset hold_amplify short mux_en mux_sel0 mux_sel1 busy sequencer_cosim
 xh vdd 0 sigp sign vcmsrc clk hold_reset hold_amplify pre short mux_en mux_sel0 mux_sel1 outp outn atest inp inn harness
 
 .save v(pre) v(hold_reset) v(hold_amplify) v(short) v(mux_en) v(outp) v(outn) v(inp) v(inn) v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.cmfb) v(xh.xstage.tail)

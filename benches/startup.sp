@@ -2,19 +2,22 @@
 
 .include $ROOT/cells/stage.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/cosim/sequencer_cosim.spice
 
 .param vicm = 0.6
 .param ramp = 5u
 
+* Supply ramp, and the chip's power-on reset to the sequencer. The reset follows the
+* supply until its detector wakes at 2 us, then holds the sequencer until the ramp ends.
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-vpor rst_n 0 pwl(0 0 {ramp} 0 {ramp + 2n} {vdd})
+vpor rst_n 0 pwl(0 0 2u {0.4*vdd} 2.002u 0 {ramp} 0 {ramp + 2n} {vdd})
 vclk clk 0 pulse(0 {vdd} 7.5u 2n 2n {2.5u - 2n} 5u)
 vsigp sigp 0 {vicm}
 vsign sign 0 {vicm}
 vvcm vcmsrc 0 {vicm}
 
-* Sequencer on the standard cells, at the stage supply: its power-up precharge only
-xseq vdd 0 clk rst_n 0 pre hold_reset hold_amplify short mux_en mux_sel0 mux_sel1 busy sequencer
+* Sequencer, its gate netlist co-simulated: its power-up precharge only
+xseq vdd 0 clk rst_n 0 pre hold_reset hold_amplify short mux_en mux_sel0 mux_sel1 busy sequencer_cosim
 xh vdd 0 sigp sign vcmsrc clk hold_reset hold_amplify pre short mux_en mux_sel0 mux_sel1 outp outn atest inp inn harness
 
 .save v(pre) v(xh.xstage.pbias) v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.vg_ref) v(vdd)

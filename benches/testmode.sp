@@ -25,7 +25,7 @@ xh vdd 0 sigp sign vcmsrc clk hold_reset hold_amplify pre short mux_en mux_sel0 
 + v(xh.xstage.vgn) v(hold_reset) v(hold_amplify) v(short) v(mux_en) v(busy)
 
 .control
-tran 5n 295u 0 20n
+tran 10n 295u 0 50n
 let half = vecmax(v(vdd))/2
 let x_difference = v(xh.xstage.xp) - v(xh.xstage.xn)
 let pin_difference = v(inp) - v(inn)

@@ -77,8 +77,8 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l43 sig_type=std_logic lab=on_outp}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l44 sig_type=std_logic lab=mid_outp}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M2
-W=1.2
-L=4
+W=3.6
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -128,8 +128,8 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l55 sig_type=std_logic lab=on_outp}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l56 sig_type=std_logic lab=mid_outp}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=M5
-W=1.2
-L=4
+W=3.6
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -163,8 +163,8 @@ C {devices/lab_pin.sym} 780 -300 0 0 {name=l63 sig_type=std_logic lab=on_outn}
 C {devices/lab_pin.sym} 820 -270 0 1 {name=l64 sig_type=std_logic lab=mid_outn}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=M7
-W=1.2
-L=4
+W=3.6
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -214,8 +214,8 @@ C {devices/lab_pin.sym} 780 -100 0 0 {name=l75 sig_type=std_logic lab=on_outn}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l76 sig_type=std_logic lab=mid_outn}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -100 0 0 {name=M10
-W=1.2
-L=4
+W=3.6
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 1020 -70 0 1 {name=l78 sig_type=std_logic lab=mid_outn}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l79 sig_type=std_logic lab=off_outn}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l80 sig_type=std_logic lab=atest}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l81 sig_type=std_logic lab=vdd}
-T {PMOS 1.2 / 4: outp read at 0.84 V settles to 1 mV in 21 us at ss_cold; leakage stays under 1 nA at ff_hot} 0 -420 0 0 0.3 0.3 {}
+T {PMOS 3.6 / 12: outp read at 0.84 V settles to 1 mV in 24 us at ss_cold; long L keeps the leakage down} 0 -420 0 0 0.3 0.3 {}
 T {NMOS L = 0.5 for leakage, W = 8 for the 0.6 V on-resistance} 0 -390 0 0 0.3 0.3 {}
 T {vgp channel} 1600 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M11

@@ -235,9 +235,11 @@ synchroniser (asserted at any time, released on ``clk``), because the flow times
 as an input on ``clk``.
 
 The function and startup testbenches run the sequencer's gate netlist (Yosys on the slow
-Liberty view, written as SPICE on the kit's cells by ``rtl/spice.py``) at the stage supply
-at every corner, so the stage powers up through the sequencer's precharge. The test-mode
-testbench runs the whole production program at ss_cold and 1.1 V. ``benches/logic.py``
+Liberty view) at every corner, co-simulated in Icarus through ngspice's d_cosim with
+standard-cell buffers on the stage supply at its outputs, so the stage powers up through the
+sequencer's precharge. The test-mode testbench runs the same netlist as SPICE on the kit's
+cells (written by ``rtl/spice.py``) through the whole production program at ss_cold and
+1.1 V. ``benches/logic.py``
 runs the self-checking testbench around the model and the reset tests in Icarus, and
 ``benches/flow.py`` runs the kit's stock OpenROAD flow (``flow/``) and times the routed
 result at ss_n40C_1v28 and ff_n40C_1v95 with a 5% derate, the kit having no Liberty view

@@ -154,26 +154,31 @@ at most 4.25% of the difference, at sf_cold, against the 5% that the architectur
 Test mux
 ~~~~~~~~
 
+The output channels' PMOS are W = 3.6 um, L = 12 um (they were 0.42 um by 4 um when the
+other blocks were run here; the mux was run again after the change).
+
 ==============  =============  ================  =============  ================
 Corner          ``r_on_kohm``  ``r_on_vg_kohm``  ``i_leak_na``  ``i_leak_vg_pa``
 ==============  =============  ================  =============  ================
-ss_rclow_cold   587            18.3              0.005          1.1
-ss_rclow_hot    135            21.0              0.081          2.0
-ff_rchigh_cold  4.0            7.9               0.013          1.3
-ff_rchigh_hot   3.9            10.0              0.506          3.9
-sf_cold         110            13.4              0.010          1.1
-sf_hot          40             15.9              0.340          4.6
-fs_cold         634            18.6              0.020          1.1
-fs_hot          157            21.1              0.771          1.8
-ff_1v1_hot      47             15.8              0.484          3.6
+ss_rclow_cold   579            18.3              0.005          1.1
+ss_rclow_hot    131            21.0              0.083          2.0
+ff_rchigh_cold  4.0            7.9               0.012          1.3
+ff_rchigh_hot   3.9            10.0              0.461          3.9
+sf_cold         109            13.4              0.010          1.1
+sf_hot          40             15.9              0.341          4.6
+fs_cold         487            18.6              0.015          1.1
+fs_hot          138            21.1              0.707          1.8
+ff_1v1_hot      46             15.8              0.443          3.6
 ==============  =============  ================  =============  ================
 
-The interlock holds at every corner. The output channel reaches 634 kOhm at fs_cold, a
-little above the 587 kOhm at ss_cold, which was accepted for a DC reading into a
-high-impedance tester. The worst leakage is at fs_hot, 0.77 nA against 1 nA. That is more
-than at ff_hot (0.51 nA), because the fs corner's pfet_01v8_lvt is the fastest in the kit
-and the PMOS devices on the ``atest`` side sit at VSG = 0 when ``atest`` is at the supply. A run at fs, 1.3 V and 70 C
-gives 0.80 nA (``signoff sim signoff/crossed.toml blk_mux --samples 0 -j 2 --corner
+The interlock holds at every corner. ``r_on_kohm`` is the output channel at 0.6 V, where
+both of its devices are weak at the slow corners; a DC reading into a high-impedance tester
+accepts that, and the test-mode testbench shows the readouts settling within their windows at
+ss_cold. The worst leakage is at fs_hot, 0.71 nA against 1 nA, more than at ff_hot
+(0.46 nA), because the fs corner's pfet_01v8_lvt is the fastest in the kit and the PMOS
+devices on the ``atest`` side sit at VSG = 0 when ``atest`` is at the supply. A run at 1.3 V
+and 70 C gives 0.72 nA at fs, 0.36 nA at sf and 0.46 nA at ff with high resistors
+(``signoff sim signoff/crossed.toml blk_mux --samples 0 -j 1 --corner
 fs_hot,sf_hot,ff_rchigh_hot --at vdd=1.3``). The mux leakage row of the specification is
 held at tt, ss_hot and ff_hot, so this worst case is only seen here. Leakage into the
 virtual grounds stays under 5 pA, against 20 pA.

@@ -180,8 +180,8 @@ and a second review read the revised plan. These findings and what was done abou
        0.86 V.
      - degrades the production test
      - The test-mode testbench read ``outp`` at 0.836 V still 52.6 mV low after the 30 us
-       window. The output channels' PMOS went from 0.42 to 1.2 um (leakage 0.70 nA at
-       ff_hot); the window stays six periods.
+       window. The output channels' PMOS went from W/L = 0.42/4 to 3.6/12 um (leakage
+       0.46 nA at ff_hot); the window stays six periods.
      - test-mode testbench at ss_cold, row test_readout; mux_leakage
    * - DR-14
      - The revised estimate still counted the sampling noise twice.
@@ -215,6 +215,6 @@ and a second review read the revised plan. These findings and what was done abou
      - degrades function after power-up
      - The sequencer holds precharge for six whole periods after the first clock edge
        (37.5 us from the start of the ramp in the testbenches); function and startup run its
-       gate netlist on the kit's cells at every corner.
+       gate netlist, co-simulated, at every corner.
      - function and startup at every corner (``t_precharge_us``, ``t_ready_us``); the
        sequencer testbench checks the six periods

@@ -1,0 +1,206 @@
+Reset-opamp sample-and-hold-and-gain stage
+==========================================
+
+The stage sits between an electrode or photodiode channel and the 10-bit SAR converter of a
+wearable patch chip. It samples the channel at 200 kS/s and hands the converter twice the
+differential input, settled to 0.1% by the end of each amplify phase, from a 1.1 to 1.3 V
+battery rail on SKY130. It draws about 23.6 uA at 1.2 V. A fully differential reset opamp
+with virtual-ground common-mode feedback keeps every switch near ground, so the stage needs
+no bootstrapped or mid-rail switch at 1.1 V. A small sequencer on sky130_fd_sc_hd powers it
+up and runs its production test, and a real-number SystemVerilog model stands in for it in
+long system simulations.
+
+::
+
+     inp, inn ---> divider ---> sampler (C1, C2, Cf) ---> opamp ---> outp, outn ---> SAR
+     (1 kOhm)      r = 5/16        virtual grounds          |          (2 pF)
+                                                            |
+     vcm ---> vg_ref ---> cmfb (VG-CMFB, O-CMEC) <----------+
+     clk ---> clockgen ---> phases          bias ---> pbias
+     sequencer ---> hold_reset, hold_amplify, short_inputs, precharge, mux ---> atest
+
+Pins
+----
+
+================  =========  ==========================================================
+Pin               Direction  Function
+================  =========  ==========================================================
+vdd, vss          supply     1.1 to 1.3 V
+inp, inn          input      channel, 0.6 V common mode, full scale +/-0.25 V
+                             differential, from 1 kOhm a side
+vcm               input      0.6 V reference from the converter, through 1 kOhm
+outp, outn        output     to the converter's sampling capacitors (2 pF a side)
+clk               input      200 kHz, 50% duty; low is reset, high is amplify
+precharge         input      from the sequencer, at power-up only
+hold_reset        input      from the sequencer, holds the reset phase
+hold_amplify      input      from the sequencer, holds the amplify phase
+short_inputs      input      from the sequencer, ties the divider nodes together
+mux_en            input      from the sequencer, enables the test mux
+mux_sel0,         input      from the sequencer, mux selection: 00 outp, 01 outn, 10 vgp,
+mux_sel1                     11 vgn (the virtual grounds only in reset)
+atest             output     test mux output, to a pad
+================  =========  ==========================================================
+
+The sequencer (``rtl/sequencer.sv``) has these pins of its own:
+
+================  =========  ==========================================================
+Pin               Direction  Function
+================  =========  ==========================================================
+clk               input      the stage's clock
+rst_n             input      reset, asserted at any time, released on ``clk`` (from the
+                             chip's reset synchroniser)
+test_request      input      starts the production program when high at a rising edge
+precharge ...     output     the seven control lines of the stage, each a register
+test_busy         output     high while the production program runs
+================  =========  ==========================================================
+
+Operating conditions
+--------------------
+
+================================  ===========================================
+Supply                            1.1 to 1.3 V (1.2 V typical)
+Temperature                       0 to 70 C
+Clock                             200 kHz, 50% duty, edges of 2 ns
+Input common mode                 0.6 V
+Input full scale                  +/-0.25 V differential (+/-0.5 V at the output)
+Source impedance                  1 kOhm a side (included in the gain)
+Load                              2 pF a side (cap_mim_m3_1), in both phases
+Test pad and tester               5 pF on ``atest``
+================================  ===========================================
+
+Operation
+---------
+
+A period of 5 us has two phases. While ``clk`` is low (reset) the opamp sits in unity gain,
+both outputs rest near 0.15 V, and the sampling capacitors follow the input. The input is
+sampled at the rising edge of ``clk``, when the reset switches open. While ``clk`` is high
+(amplify) the outputs move to 0.6 V +/- the input difference, and the converter samples them
+at the falling edge of ``clk``. The output is settled to 0.1% of full scale 1.2 us after the
+rising edge at tt and 1.7 us at ss_cold, against the 2.5 us of the phase.
+
+Gain error is taken before trim and includes the divider's ratio and the 1 kOhm sources. The
+output common mode in amplify is held at 0.6 V by the virtual-ground CMFB and its output
+common-mode correction, and depends on ``vcm`` (the output common mode is four times
+``vg_ref``, a quarter of ``vcm``).
+
+Power-up
+--------
+
+The chip's reset (``rst_n``) holds the sequencer while the supply ramps. Once it is released,
+the sequencer raises ``precharge`` until six whole clock periods have passed since the first
+rising edge of ``clk``. The precharge presets the CMFB capacitors while the bias starts (at
+most 7.9 us after a 5 us ramp at ss_cold). In the testbenches, where the reset ends with the
+5 us ramp and the first rising edge comes at 7.5 us, ``precharge`` falls at 37.5 us and the
+stage is ready (virtual grounds within 5 mV of ``vg_ref`` at the end of every reset phase)
+|t_ready|. Samples taken before that are not valid.
+
+Results
+-------
+
+.. include:: results.rst
+
+|results_run| The core (opamp, sampling network and CMFB) is its extracted layout in every
+stage row; the bias, clock generator, divider, ``vg_ref`` ladder and mux are schematics with
+junction areas and estimated wire loads, and the sequencer is its gate netlist on the kit's
+standard cells. "Least" and "worst" are over the row's corners (tt, ss_cold, ss_hot, ff_cold
+and ff_hot unless the row names fewer). The rows below the specification's own are the
+project's: the virtual ground in a long held reset, the mux readouts, the model's gain and
+the production test.
+
+The noise row is the one specification row still open. Its figure is an estimate, since
+ngspice has no periodic noise analysis: the reset term is the charge frozen on the virtual
+grounds when the reset switches open, taken from ``.noise`` at the reset operating point with
+every device in it, and the amplify term is the output noise at the amplify operating point.
+Both are referred to the input by the gain of 2. At ss_hot:
+
+|noise_parts|
+
+Three recorded attempts brought the estimate from 251.7 to 212.5 uV against 200 uV; the
+reasons and the figures of each are in ``doc/failures/`` and in ``signoff/pending``.
+
+Outside the five sign-off corners, the opamp loses its gain at the crossed corner of fast
+PMOS and slow NMOS at 1.1 V and 70 C (gain error -1.1%). ``doc/corners.rst`` has the figures.
+
+Production test
+---------------
+
+A high ``test_request`` at a rising edge of ``clk`` starts a fixed program of slots. The mux
+is enabled from the second period of a slot to the start of its last, so it reads for 30 us
+in each eight-period slot.
+
+================  =======  ==========  ============  ============  ===========
+Slot              Periods  hold_reset  hold_amplify  short_inputs  mux reads
+================  =======  ==========  ============  ============  ===========
+read vgp          8        1           0             1             vgp
+read vgn          8        1           0             1             vgn
+settle            2        0           0             1
+offset, outp      8        0           1             1             outp
+offset, outn      8        0           1             1             outn
+sample            1        0           0             0
+gain, outp        8        0           1             0             outp
+gain, outn        8        0           1             0             outn
+================  =======  ==========  ============  ============  ===========
+
+``hold_reset`` follows its slots half a period late, on the falling edge of ``clk``, so that
+entering and leaving the held reset never makes a short phase. The tester reads the
+virtual grounds in the held reset, the offset in the held amplify on shorted inputs, and the
+gain in a held amplify on its own input after one normal period. The two normal periods
+before the offset readout bring the virtual grounds back from the held reset, so the offset
+is read at the normal output common mode.
+
+The test-mode testbench runs the whole program at ss_cold and 1.1 V with the sequencer's gate
+netlist and a full-scale input from the tester. It gives:
+
+|testmode|
+
+The offset reading contains twice the input difference that the short leaves, so the tester
+should hold its two inputs as close as it can during the offset readout.
+
+Model
+-----
+
+``model/stage.sv`` (module ``stage_model``) is a real-number model for Icarus and other
+simulators with ``real`` ports. In reset both outputs rest at the reset level. At the start of
+amplify it takes the input difference (times ``SHORT_LEFT`` while ``short_inputs`` is high),
+and in amplify each output moves from the reset level toward
+``VOCM +/- (GAIN x sample + OFFSET)/2`` with the time constant ``TAU``. Its mux follows the
+circuit's interlock and charges the pad with ``READ_TAU``.
+
+The ``model`` command bench takes the parameters from a run of the stage at zero and a
+quarter of full scale at each corner, runs the model on the same clock and input, and
+compares the settled differential outputs at half and full scale, both signs. Parameters
+from |model_run|:
+
+|model_parameters|
+
+The model agrees on the differential output within |model_error|. Its common mode is simpler
+than the circuit's: at the end of amplify the transistors' common mode is still moving by a
+few mV and depends on the signal, so single outputs differ by up to |model_cm|. Use the model
+for the differential signal (long records, linearity, system timing), not for the output
+common mode.
+
+Curves
+------
+
+Each plot is written by ``doc/plots.py`` (``make plots``) from the run named on it, on the
+extracted core.
+
+.. figure:: plots/step.png
+
+   Step response to a full-scale step at tt and ss_cold, with the 0.1% band.
+
+.. figure:: plots/spectrum.png
+
+   Output spectrum of the 64-point SFDR record at tt.
+
+.. figure:: plots/noise.png
+
+   Output noise density of each phase at ss_hot.
+
+.. figure:: plots/loopgain.png
+
+   Differential loop gain in amplify at tt.
+
+.. figure:: layout/core.png
+
+   Layout of the core: opamp above, sampling array in the middle, CMFB below.

@@ -92,6 +92,16 @@ full DRC), and redraw its picture from the GDS (needs `PYTHON_EXE` with the KLay
     make layout
     make layout-png
 
+Run the sequencer's testbench and reset tests, or its stock OpenROAD flow, alone:
+
+    make logic
+    make flow
+
+Redraw the datasheet's plots and results table from the data that `signoff run
+signoff/stage.toml` leaves in `build/signoff/stage`:
+
+    make datasheet
+
 `.ci/run` installs the Debian packages the tests use and calls `make test`.
 
 ## Layout of the project
@@ -105,6 +115,13 @@ full DRC), and redraw its picture from the GDS (needs `PYTHON_EXE` with the KLay
 | benches/blocks/*.sp | block testbenches used while designing |
 | benches/post/ | measurement scripts: settling and gain, loop gain, FFT |
 | benches/noise.py | noise estimate from .noise, on the charge frozen on the virtual grounds |
+| benches/model.py | the model's parameters from the stage at each corner, and the model against it |
+| benches/logic.py, tests/logic/ | the sequencer's testbench around the model and its reset tests, in Icarus |
+| benches/flow.py, flow/ | the sequencer's stock OpenROAD flow, its slack and routed violations |
+| benches/testmode.sp | the production program on the stage at ss_cold, sequencer as gate netlist |
+| rtl/sequencer.sv | power-up and production-test sequencer (SystemVerilog, sky130_fd_sc_hd) |
+| rtl/synth.py, rtl/spice.py | the sequencer's synthesis and its SPICE gate netlist for the testbenches |
+| model/stage.sv | real-number model of the stage |
 | layout/core.tcl | the core's layout: opamp, sampler and cmfb sections and their wiring |
 | layout/picture.py | the layout picture in doc/layout/ |
 | signoff/stage.toml | every stage row, on the extracted core, at the five corners |
@@ -112,4 +129,5 @@ full DRC), and redraw its picture from the GDS (needs `PYTHON_EXE` with the KLay
 | signoff/crossed.toml | block testbenches at crossed corners, with the rows that fail there |
 | signoff/pending | the open items |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
+| doc/datasheet.rst | the datasheet, with its results table (doc/results.py) and plots (doc/plots.py) |
 | doc/ | architecture, design review, crossed corners, design failures, layout picture |
