@@ -13,7 +13,7 @@ STANDARD_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 SLOW_LIBERTY := $(STANDARD_CELLS)/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := function step stability startup sfdr noise leak hold muxread
+TYPICAL := function step stability startup sfdr noise leak hold muxread model logic flow
 
 .PHONY: all netlist layout layout-png logic flow plots datasheet test unit signoff typical clean FORCE
 
@@ -93,14 +93,22 @@ datasheet: plots
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Sign-off of every configuration; prints the open items first
+# Sign-off of every configuration; prints the open items first. The configurations run at
+# once, because the stage's last testbench (the production test) runs alone for about ten
+# minutes, and each log is printed when all have finished.
 signoff: netlist
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/signoff/$$name.log; \
+	  test "$$(cat build/signoff/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 test: netlist layout unit signoff
 

@@ -32,7 +32,7 @@ With vg = 0.15 V, vicm = 0.6 V and r = 5/16 the output common mode in amplify is
 Every switch in the signal path sits between 0 and 0.23 V and is an NMOS.
 
 The opamp's PMOS input pair doubles as the common-mode detector: its tail sits at
-vg + |VGS1|. A quarter-size replica with its gates on ``vg_ref`` (a quarter of ``vcm``)
+vg + \|VGS1\|. A quarter-size replica with its gates on ``vg_ref`` (a quarter of ``vcm``)
 gives ``tail_ref``. A switched-capacitor network holds ``cmfb - tail`` at
 ``pbias - tail_ref``, and ``cmfb`` drives the second stage's PMOS sources. The O-CMEC
 branch (C3 from each output to ``cmfb``, C4 from ``cmfb`` to a plate at ``vg_ref`` in

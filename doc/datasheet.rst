@@ -89,23 +89,27 @@ Power-up
 The chip's reset (``rst_n``) holds the sequencer while the supply ramps. Once it is released,
 the sequencer raises ``precharge`` until six whole clock periods have passed since the first
 rising edge of ``clk``. The precharge presets the CMFB capacitors while the bias starts (at
-most 7.9 us after a 5 us ramp at ss_cold). In the testbenches, where the reset ends with the
+most 7.6 us after a 5 us ramp at ss_cold). In the testbenches, where the reset ends with the
 5 us ramp and the first rising edge comes at 7.5 us, ``precharge`` falls at 37.5 us and the
 stage is ready (virtual grounds within 5 mV of ``vg_ref`` at the end of every reset phase)
-|t_ready|. Samples taken before that are not valid.
+one period later at tt, ss_hot and ff_cold, two at ff_hot and three at ss_cold (47.5 us after
+the end of the ramp). Samples taken before that are not valid.
 
 Results
 -------
 
 .. include:: results.rst
 
-|results_run| The core (opamp, sampling network and CMFB) is its extracted layout in every
-stage row; the bias, clock generator, divider, ``vg_ref`` ladder and mux are schematics with
-junction areas and estimated wire loads, and the sequencer is its gate netlist on the kit's
-standard cells. "Least" and "worst" are over the row's corners (tt, ss_cold, ss_hot, ff_cold
-and ff_hot unless the row names fewer). The rows below the specification's own are the
-project's: the virtual ground in a long held reset, the mux readouts, the model's gain and
-the production test.
+The figures are from ``signoff run signoff/stage.toml`` on 2026-12-20, and the table is
+written from its ``spec/values.csv`` by ``doc/results.py`` (``make datasheet``). The core
+(opamp, sampling network and CMFB) is its extracted layout in every stage row. The bias,
+clock generator, divider, ``vg_ref`` ladder and mux are schematics with junction areas and
+estimated wire loads. The sequencer is its gate netlist, co-simulated in the power-up
+testbenches and as SPICE on the kit's cells in the test-mode testbench. The logic rows come
+from the gate netlist in Icarus and the flow rows from the routed sequencer. "Least" and
+"worst" are over the row's corners (tt, ss_cold, ss_hot, ff_cold and ff_hot unless the row
+names fewer). The rows below the specification's own are the project's: the virtual ground
+in a long held reset, the mux readouts, the production test and the model's gain.
 
 The noise row is the one specification row still open. Its figure is an estimate, since
 ngspice has no periodic noise analysis: the reset term is the charge frozen on the virtual
@@ -113,9 +117,16 @@ grounds when the reset switches open, taken from ``.noise`` at the reset operati
 every device in it, and the amplify term is the output noise at the amplify operating point.
 Both are referred to the input by the gain of 2. At ss_hot:
 
-|noise_parts|
+==========================================  ========
+Part                                        uV rms
+==========================================  ========
+Reset term (charge frozen on the grounds)   149.5
+of which passive (switches, divider, 1k)    83.8
+Amplify term (opamp to the output)          151
+Total, input-referred                       212.5
+==========================================  ========
 
-Three recorded attempts brought the estimate from 251.7 to 212.5 uV against 200 uV; the
+Three recorded attempts brought the estimate from 251.7 to 212.5 uV against 200 uV. The
 reasons and the figures of each are in ``doc/failures/`` and in ``signoff/pending``.
 
 Outside the five sign-off corners, the opamp loses its gain at the crossed corner of fast
@@ -151,7 +162,20 @@ is read at the normal output common mode.
 The test-mode testbench runs the whole program at ss_cold and 1.1 V with the sequencer's gate
 netlist and a full-scale input from the tester. It gives:
 
-|testmode|
+=============================================  ==========================
+Figure                                         ss_cold, 1.1 V
+=============================================  ==========================
+Input difference left by the short             3.64% (limit 5%)
+``short_inputs`` ahead of ``hold_reset``        82.5 us
+Held amplify on shorted inputs                 vod 16.7 mV, common mode
+                                               -18.4 mV from 0.6 V
+Readout window                                 30 us
+Readout error at the end of each window        vgp 0.00001 mV, vgn 0.0002 mV,
+                                               outp 0.27 mV, outn 0.10 mV
+                                               (offset); outp 0.58 mV at
+                                               0.833 V, outn 0.0004 mV (gain)
+Gain as the tester reads it                    1.996
+=============================================  ==========================
 
 The offset reading contains twice the input difference that the short leaves, so the tester
 should hold its two inputs as close as it can during the offset readout.
@@ -168,14 +192,23 @@ circuit's interlock and charges the pad with ``READ_TAU``.
 
 The ``model`` command bench takes the parameters from a run of the stage at zero and a
 quarter of full scale at each corner, runs the model on the same clock and input, and
-compares the settled differential outputs at half and full scale, both signs. Parameters
-from |model_run|:
+compares the settled differential outputs at half and full scale, both signs. The
+parameters that ``signoff run signoff/stage.toml`` took on 2026-12-20, on the extracted core:
 
-|model_parameters|
+========  ======  ========  =========  ========  =========  ============
+Corner    GAIN    TAU (ns)  V_RESET    VOCM      OFFSET     Model error
+                            (V)        (V)       (mV)       (mV, vod)
+========  ======  ========  =========  ========  =========  ============
+tt        2.0022  90.9      0.1468     0.6009    -0.55      0.084
+ss_cold   2.0012  113.9     0.1464     0.5886    -0.49      0.251
+ss_hot    2.0004  113.2     0.1442     0.5779    -0.48      0.375
+ff_cold   2.0030  76.4      0.1500     0.5948    -0.61      0.029
+ff_hot    2.0020  92.5      0.1468     0.5910    -0.61      0.054
+========  ======  ========  =========  ========  =========  ============
 
-The model agrees on the differential output within |model_error|. Its common mode is simpler
+The model agrees on the differential output within 0.38 mV (ss_hot) against the 2 mV limit. Its common mode is simpler
 than the circuit's: at the end of amplify the transistors' common mode is still moving by a
-few mV and depends on the signal, so single outputs differ by up to |model_cm|. Use the model
+few mV and depends on the signal, so single outputs differ by up to 13.1 mV (ss_hot). Use the model
 for the differential signal (long records, linearity, system timing), not for the output
 common mode.
 

@@ -7,7 +7,10 @@ amplify phase, from about 23.6 uA and a 1.1 to 1.3 V battery rail. No switch sit
 mid-rail: the opamp is reset to a virtual ground near 0.15 V, and virtual-ground
 common-mode feedback with output common-mode error correction holds the output common
 mode at 0.6 V (Sin, U and Martins, Generalized Circuit Techniques for Low-Voltage
-High-Speed Reset- and Switched-Opamps, Sections II to IV).
+High-Speed Reset- and Switched-Opamps, Sections II to IV). A sequencer on
+sky130_fd_sc_hd powers the stage up and runs its production test, and a real-number
+SystemVerilog model stands in for it in long simulations. `doc/datasheet.rst` is the
+datasheet.
 
 ```
             1k   +----------+ xp   . . . . . . core (drawn) . . . . . . . .
@@ -33,42 +36,52 @@ High-Speed Reset- and Switched-Opamps, Sections II to IV).
 
 ## Results
 
-The figures below are from two runs of `signoff run signoff/stage.toml` on 2026-12-20: one
-with the core as its schematic netlist (testbench time steps of at most 2 ns), and one with
-the core's extracted layout inside the stage, as the configuration now stands (time steps of
-at most 10 ns). The bias, divider, clock generator, mux and `vg_ref` ladder are schematics
-in both. "Worst" is the worst over the row's corners (tt, ss_cold, ss_hot, ff_cold, ff_hot, or
-those the row names), and "tt" is the typical corner at 1.2 V and 27 C on the extracted core.
+The figures below are from `signoff run signoff/stage.toml` on 2026-12-20, with the core as
+its extracted layout inside the stage. The bias, divider, clock generator, mux and `vg_ref`
+ladder are schematics, and the sequencer is its gate netlist (co-simulated in the power-up
+testbenches, SPICE on the kit's cells in the test-mode testbench). "Worst" is over the row's
+corners (tt, ss_cold, ss_hot, ff_cold, ff_hot, or those the row names), and "tt" is the typical
+corner at 1.2 V and 27 C. `doc/datasheet.rst` has the least figures too.
 
-| Row | Limit | Worst, schematic | Worst, extracted | Where (extracted) | tt, extracted | Status |
-|---|---|---|---|---|---|---|
-| function_typical, worst sample error | at most 1 % | 0.042 % | 0.101 % | tt | 0.101 % | met |
-| function_corners | at most 1 % | 0.094 % | 0.133 % | ff_cold | 0.101 % | met |
-| gain_error | within 0.5 % | -0.187 % | +0.144 % | ff_cold | +0.093 % | met |
-| settling, 0.1% of full scale | at most 2.2 us | 1.61 us | 1.68 us | ss_cold | 1.17 us | met |
-| settling_1v0 (stretch) | at most 2.2 us | 2.14 us | 2.22 us | ss_cold, 1.0 V | 1.99 us | missed, stretch |
-| output_cm | within 30 mV | -8.6 mV | -12.5 mV | ff_hot | +6.2 mV | met |
-| output_cm_mismatch, mean and 3 sigma of 20 samples | within 30 mV | 19.7 mV | 21.1 mV | tt | | met |
-| phase_margin, amplify | at least 55 deg | 74.0 deg | 73.6 deg | ff_cold | 75.6 deg | met |
-| phase_margin_reset | at least 45 deg | 69.3 deg | 67.4 deg | ff_cold | 69.9 deg | met |
-| phase_margin_cm | at least 45 deg | 70.8 deg | 68.7 deg | ff_cold | 71.1 deg | met |
-| startup, bias | at most 20 us | 7.07 us | 7.60 us | ss_cold | 0.04 us | met |
-| sfdr | at least 62 dB | 90.2 dB | 89.6 dB | tt | 89.6 dB | met |
-| noise, input-referred estimate | at most 200 uV | 212.3 uV | 212.5 uV | ss_hot | | open |
-| supply_current | at most 24 uA | 23.62 uA | 23.58 uA | tt | 23.58 uA | met |
-| mux_leakage, 70 C | at most 1 nA | 0.51 nA | 0.51 nA | ff_hot | 0.17 nA | met |
-| hold_reset_vg, after 60 us of held reset | at most 5 mV | 4.22 mV | 4.60 mV | ff_hot | 0.08 mV | met |
-| hold_reset_readout | at most 1 mV | 0.005 mV | 0.010 mV | ss_cold | 0.001 mV | met |
-| mux_amplify_vg_read | at most 0.5 mV | 0.087 mV | 0.076 mV | ss_hot | 0.049 mV | met |
-| model_agreement, logic_bench, flow rows | | | | | | not built |
+| Row | Limit | Worst | Where | tt | Status |
+|---|---|---|---|---|---|
+| function_typical, worst sample error | at most 1 % | 0.101 % | tt | 0.101 % | met |
+| function_corners | at most 1 % | 0.133 % | ff_cold | 0.101 % | met |
+| gain_error | within 0.5 % | +0.144 % | ff_cold | +0.093 % | met |
+| settling, 0.1% of full scale | at most 2.2 us | 1.68 us | ss_cold | 1.17 us | met |
+| settling_1v0 (stretch) | at most 2.2 us | 2.22 us | ss_cold, 1.0 V | 1.99 us | missed, stretch |
+| output_cm | within 30 mV | -12.5 mV | ff_hot | +6.2 mV | met |
+| output_cm_mismatch, mean and 3 sigma of 20 samples | within 30 mV | 21.1 mV | tt | | met |
+| phase_margin, amplify | at least 55 deg | 73.6 deg | ff_cold | 75.6 deg | met |
+| phase_margin_reset | at least 45 deg | 67.4 deg | ff_cold | 69.9 deg | met |
+| phase_margin_cm | at least 45 deg | 68.7 deg | ff_cold | 71.1 deg | met |
+| startup, bias | at most 20 us | 7.59 us | ss_cold | 0.06 us | met |
+| sfdr | at least 62 dB | 89.6 dB | tt | 89.6 dB | met |
+| noise, input-referred estimate | at most 200 uV | 212.5 uV | ss_hot | | open |
+| supply_current | at most 24 uA | 23.58 uA | tt | 23.58 uA | met |
+| mux_leakage, 70 C | at most 1 nA | 0.46 nA | ff_hot | 0.17 nA | met |
+| model_agreement, settled differential output | at most 2 mV | 0.38 mV | ss_hot | 0.08 mV | met |
+| logic_bench, failures | 0 | 0 | | | met |
+| flow_setup, slow and fast Liberty, 5% derate | at least 0 ns | 1242 ns | | | met |
+| flow_hold | at least 0 ns | 0.15 ns | | | met |
+| flow_routed, violations | 0 | 0 | | | met |
+| hold_reset_vg, after 60 us of held reset | at most 5 mV | 4.60 mV | ff_hot | 0.08 mV | met |
+| hold_reset_readout | at most 1 mV | 0.010 mV | ss_cold | 0.001 mV | met |
+| mux_amplify_vg_read | at most 0.5 mV | 0.148 mV | ss_cold | 0.034 mV | met |
+| test_short_inputs, input difference left | at most 5 % | 3.64 % | ss_cold | | met |
+| test_offset_cm, held amplify on shorted inputs | within 30 mV | -18.4 mV | ss_cold | | met |
+| test_readout, each mux readout in its window | at most 1 mV | 0.58 mV | ss_cold | | met |
+| model_gain_error, from the model's parameters | within 0.5 % | +0.149 % | ff_cold | +0.108 % | met |
 
-The last three rows are the project's own, from the design review. The extracted run also
-printed, without a row: the stage ready (virtual grounds within 5 mV of `vg_ref` at the end of
-every reset) 12.5 us after the supply ramp at every corner, and the noise estimate's parts at
-ss_hot (passive share 83.8 uV, reset term 149.5 uV, amplify term 151 uV). The noise row is
-open after three recorded attempts, each in `doc/failures/`. `signoff/core.toml` holds the
-core's DRC, LVS and open-loop gain, and `signoff/crossed.toml` the cases that fail at crossed
-corners (`doc/corners.rst`). The open items, each with its reason, are in `signoff/pending`.
+The rows from hold_reset_vg down are the project's own, from the design review, the
+production test and the model. The run also printed, without a row: the stage ready (virtual
+grounds within 5 mV of `vg_ref` at the end of every reset) one to three periods after the
+sequencer's precharge ends, the noise estimate's parts at ss_hot (passive share 83.8 uV, reset
+term 149.5 uV, amplify term 151 uV), and the model's common-mode difference (up to 12.9 mV at
+ss_hot, see the datasheet). The noise row is open after three recorded attempts, each in
+`doc/failures/`. `signoff/core.toml` holds the core's DRC, LVS and open-loop gain, and
+`signoff/crossed.toml` the cases that fail at crossed corners (`doc/corners.rst`). The open
+items, each with its reason, are in `signoff/pending`.
 
 ## Set-up
 
