@@ -284,6 +284,34 @@ opamp's operating point re-centred between sf and fs (the pair, its replica in `
 and a cascode bias that tracks the nfets rather than ``tail``), together with the drawn
 core.
 
+Three more attempts were run the same way, each as a copy of the opamp testbench's fs_hot
+run folder with the opamp's netlist edited and its corner changed (files under
+``build/``, not kept):
+
+=============================================  ==========  ===============  ==============  ==============  ===================  ================
+Attempt                                        Corner      ``pair_vsd_mv``  ``dc_gain_db``  ``cm_gain_db``  ``ugf_amplify_mhz``  ``pm_reset_deg``
+=============================================  ==========  ===============  ==============  ==============  ===================  ================
+Schematic as drawn                             fs_hot      112              57.1            25.7            0.94                 60.2
+A: cascodes W = 160 um (from 40)               fs_hot      111              60.3            34.9            1.00                 68.2
+A                                              tt          301              78.3            41.3            1.51                 63.4
+B: as A, loads 192 um and second stage 318 um  fs_hot      153              66.6            34.3            1.15                 42.5
+B                                              tt          344              79.1            40.7            1.44                 45.2
+C: as A, pair W = 2.5 um, L = 2 um             fs_hot      192              64.5            37.8            0.82                 72.1
+C                                              tt          373              79.3            42.0            1.12                 67.3
+C                                              fs_cold     233              72.1            39.5            1.04                 70.6
+C                                              ff_1v1_hot  281              72.5            39.0            0.98                 68.9
+=============================================  ==========  ===============  ==============  ==============  ===================  ================
+
+Wider cascodes give the second stage's lower device its headroom back (185 mV across it at
+fs_hot in C, against 68 mV) and lift A2cm by 9 dB, but not to 40 dB. Wider loads give the
+pair 40 mV more and cost the reset phase margin (42.5 deg at fs_hot), because the second
+stage that mirrors them grows too. The weaker pair meets the pair's headroom at fs_hot, yet
+the gain stays at 64.5 dB and the unity-gain frequency at tt falls by a quarter, which the
+settling at ss_cold cannot spare. After these attempts the DC gain and A2cm at fs remain out
+of reach within the present topology. The cascode bias from ``tail`` is the common cause, and
+a bias branch that tracks the nfets needs current that the 24 uA limit no longer leaves
+(23.6 uA at tt). None of the attempts was adopted, so the drawn core is unchanged.
+
 The ss_rclow_hot gain is 0.1 dB short. Low resistors lower the common-mode sense resistors
 that load the first stage. At 74.9 dB the finite-gain share of the gain error is 0.096%,
 still inside its 0.10%. A copy of the opamp testbench's run with those resistors (XRCP

@@ -130,7 +130,8 @@ Three recorded attempts brought the estimate from 251.7 to 212.5 uV against 200 
 reasons and the figures of each are in ``doc/failures/`` and in ``signoff/pending``.
 
 Outside the five sign-off corners, the opamp loses its gain at the crossed corner of fast
-PMOS and slow NMOS at 1.1 V and 70 C (gain error -1.1%). ``doc/corners.rst`` has the figures.
+PMOS and slow NMOS at 1.1 V and 70 C (gain error -1.1%). ``doc/corners.rst`` has the figures
+and three attempts to re-centre the opamp within its present topology, none of them adopted.
 
 Production test
 ---------------
