@@ -11,6 +11,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+from logs import first_failure  # noqa: E402
 from waves import WaveError, high_windows, read_waves, value_at  # noqa: E402
 
 MODEL = os.path.join(ROOT, "model", "stage.sv")
@@ -106,11 +107,9 @@ def check_log(path, returncode=0):
         raise ModelError(f"{path}: {error.strerror}") from None
     if returncode != 0:
         raise ModelError(f"ngspice exited with {returncode}, see {path}")
-    for pattern in (r"^\s*error", r"failed", r"aborted", r"singular", r"timestep too small"):
-        found = re.search(pattern, log, re.M | re.I)
-        if found:
-            line = log[log.rfind("\n", 0, found.start()) + 1:].split("\n")[0].strip()
-            raise ModelError(f"ngspice: {line} (see {path})")
+    line = first_failure(log, (r"timestep too small",))
+    if line is not None:
+        raise ModelError(f"ngspice: {line} (see {path})")
     if not re.search(rf"^{END_MARK}\s*$", log, re.M):
         raise ModelError(f"ngspice log {path} ends before the record was written")
 

@@ -17,6 +17,8 @@ import sys
 BOLTZMANN = 1.380649e-23
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
+sys.path.insert(0, os.path.join(BENCHES, "post"))
+from logs import first_failure  # noqa: E402
 
 # virtual ground, output and sampling node of each side
 SIDES = (("vgp", "outp", "xp"), ("vgn", "outn", "xn"))
@@ -365,11 +367,9 @@ def simulate(deck, folder, name, timeout=3600):
 def check_log(log, where, returncode=0):
     if returncode != 0:
         raise NoiseError(f"ngspice exited with {returncode}, see {where}")
-    for pattern in (r"^\s*error", r"failed", r"aborted", r"singular", r"using klu"):
-        found = re.search(pattern, log, re.M | re.I)
-        if found:
-            line = log[log.rfind("\n", 0, found.start()) + 1:].split("\n")[0].strip()
-            raise NoiseError(f"ngspice: {line} (see {where})")
+    line = first_failure(log, (r"using klu",))
+    if line is not None:
+        raise NoiseError(f"ngspice: {line} (see {where})")
 
 
 def figures(log):

@@ -126,12 +126,13 @@ signoff/stage.toml` leaves in `build/signoff/stage`:
 | cells/stage.spice | the stage, hand-written SPICE with estimated wire loads outside the core |
 | benches/*.sp | stage testbenches, plain ngspice decks |
 | benches/blocks/*.sp | block testbenches used while designing |
-| benches/post/ | measurement scripts: settling and gain, loop gain, FFT |
+| benches/post/ | measurement scripts: settling and gain, loop gain, FFT, ngspice logs |
 | benches/noise.py | noise estimate from .noise, on the charge frozen on the virtual grounds |
 | benches/model.py | the model's parameters from the stage at each corner, and the model against it |
 | benches/logic.py, tests/logic/ | the sequencer's testbench around the model and its reset tests, in Icarus |
 | benches/flow.py, flow/ | the sequencer's stock OpenROAD flow, its slack and routed violations |
 | benches/testmode.sp | the production program on the stage at ss_cold, sequencer as gate netlist |
+| benches/cosim/ | the sequencer's gate netlist co-simulated in the power-up testbenches |
 | rtl/sequencer.sv | power-up and production-test sequencer (SystemVerilog, sky130_fd_sc_hd) |
 | rtl/synth.py, rtl/spice.py | the sequencer's synthesis and its SPICE gate netlist for the testbenches |
 | model/stage.sv | real-number model of the stage |
