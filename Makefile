@@ -30,11 +30,10 @@ build/netlist/%.spice: cells/%.sch
 
 # Sequencer gate netlist on the standard cells, mapped at the slow Liberty view, as a SPICE
 # subcircuit for the stage testbenches
-build/logic/sequencer.json: rtl/sequencer.sv rtl/synth.py
+build/logic/sequencer.json build/logic/sequencer.v &: rtl/sequencer.sv rtl/synth.py
 	@mkdir -p $(@D)
-	$(PYTHON) rtl/synth.py --liberty $(SLOW_LIBERTY) --log build/logic/synth.log $@ build/logic/sequencer.v
-
-build/logic/sequencer.v: build/logic/sequencer.json
+	$(PYTHON) rtl/synth.py --liberty $(SLOW_LIBERTY) --log build/logic/synth.log \
+	  build/logic/sequencer.json build/logic/sequencer.v
 
 # The same gate netlist on the kit's Verilog models, for co-simulation with ngspice
 build/logic/sequencer_cosim.vvp: build/logic/sequencer.v benches/cosim/timescale.v

@@ -50,7 +50,7 @@ vvcm vcmsrc 0 {vicm}
 xseq vdd 0 clk rst_n 0 pre hold_reset hold_amplify short mux_en mux_sel0 mux_sel1 busy sequencer_cosim
 xh vdd 0 sigp sign vcmsrc clk hold_reset hold_amplify pre short mux_en mux_sel0 mux_sel1 outp outn atest inp inn harness
 
-.save v(pre) v(hold_reset) v(hold_amplify) v(short) v(mux_en) v(outp) v(outn) v(inp) v(inn) v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.cmfb) v(xh.xstage.tail)
+.save v(outp) v(outn) v(inp) v(inn) v(xh.xstage.vgp) v(xh.xstage.vgn) v(xh.xstage.cmfb) v(xh.xstage.tail)
 
 .control
 tran 2n 85.1u 0 10n

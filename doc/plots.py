@@ -102,12 +102,8 @@ def settling_trace(waves):
     output, error against its settled value and settling time."""
     time = waves["time"]
     vod = waves["v(outp)"] - waves["v(outn)"]
-    windows = [w for w in high_windows(time, waves["v(clk)"])
-               if w[0] - step.SAMPLE_LEAD > time[0]]
-    if len(windows) < 3:
-        raise WaveError("fewer than three amplify phases in the record")
-    typical = np.median([end - start for start, end in windows])
-    stretched = [(start, end) for start, end in windows if end - start > 1.5 * typical]
+    windows, typical = step.amplify_windows(waves)
+    stretched = [(start, end) for start, end in windows if end - start > step.STRETCHED * typical]
     if not stretched:
         raise WaveError("no stretched amplify phase")
 

@@ -13,6 +13,7 @@ SETTLE_BAND = 0.5e-3     # 0.1% of the 0.5 V step
 TARGET_CM = 0.6
 SAMPLE_LEAD = 10e-9      # converter samples just before the clock falls
 FULL_SCALE_MIN = 0.1     # windows with a smaller input are not full-scale steps
+STRETCHED = 1.5          # an amplify phase this much longer than the median is stretched
 COLUMNS = ["v(clk)", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "i(vsupply)"]
 
 
@@ -32,22 +33,27 @@ def settle_time(time, vod, start, end):
     return crossing - start
 
 
+def amplify_windows(waves):
+    """Amplify phases that start inside the record, and their median length."""
+    time = waves["time"]
+    windows = [w for w in high_windows(time, waves["v(clk)"]) if w[0] - SAMPLE_LEAD > time[0]]
+    if len(windows) < 3:
+        raise WaveError("fewer than three amplify phases in the record")
+    return windows, np.median([end - start for start, end in windows])
+
+
 def step_figures(waves):
     time = waves["time"]
     vod = waves["v(outp)"] - waves["v(outn)"]
     vocm = 0.5 * (waves["v(outp)"] + waves["v(outn)"])
     vid = waves["v(inp)"] - waves["v(inn)"]
-    windows = [w for w in high_windows(time, waves["v(clk)"]) if w[0] - SAMPLE_LEAD > time[0]]
-    if len(windows) < 3:
-        raise WaveError("fewer than three amplify phases in the record")
-    durations = np.array([end - start for start, end in windows])
-    normal_length = np.median(durations)
+    windows, normal_length = amplify_windows(waves)
     normal, stretched, plus, minus = [], [], [], []
     for start, end in windows:
         level = value_at(time, vid, start - SAMPLE_LEAD)
         if abs(level) < FULL_SCALE_MIN:
             continue
-        if end - start > 1.5 * normal_length:
+        if end - start > STRETCHED * normal_length:
             stretched.append((start, end))
         else:
             normal.append((start, end))
