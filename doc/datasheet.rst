@@ -75,8 +75,9 @@ A period of 5 us has two phases. While ``clk`` is low (reset) the opamp sits in 
 both outputs rest near 0.15 V, and the sampling capacitors follow the input. The input is
 sampled at the rising edge of ``clk``, when the reset switches open. While ``clk`` is high
 (amplify) the outputs move to 0.6 V +/- the input difference, and the converter samples them
-at the falling edge of ``clk``. The output is settled to 0.1% of full scale 1.2 us after the
-rising edge at tt and 1.7 us at ss_cold, against the 2.5 us of the phase.
+at the falling edge of ``clk``. On the extracted core the output is settled to 0.1% of full
+scale 1.2 us after the rising edge at tt and 1.7 us at ss_cold, against the 2.5 us of the
+phase (settling row below).
 
 Gain error is taken before trim and includes the divider's ratio and the 1 kOhm sources. The
 output common mode in amplify is held at 0.6 V by the virtual-ground CMFB and its output
@@ -89,8 +90,9 @@ Power-up
 The chip's reset (``rst_n``) holds the sequencer while the supply ramps. Once it is released,
 the sequencer raises ``precharge`` until six whole clock periods have passed since the first
 rising edge of ``clk``. The precharge presets the CMFB capacitors while the bias starts (at
-most 7.6 us after a 5 us ramp at ss_cold). In the testbenches, where the reset ends with the
-5 us ramp and the first rising edge comes at 7.5 us, ``precharge`` falls at 37.5 us and the
+most 7.6 us after a 5 us ramp at ss_cold, startup row below). In the startup testbench of
+the run below, where the reset ends with the 5 us ramp and the first rising edge comes at
+7.5 us, ``precharge`` falls at 37.5 us and the
 stage is ready (virtual grounds within 5 mV of ``vg_ref`` at the end of every reset phase)
 one period later at tt, ss_hot and ff_cold, two at ff_hot and three at ss_cold (47.5 us after
 the end of the ramp). Samples taken before that are not valid.
@@ -115,7 +117,7 @@ The noise row is the one specification row still open. Its figure is an estimate
 ngspice has no periodic noise analysis: the reset term is the charge frozen on the virtual
 grounds when the reset switches open, taken from ``.noise`` at the reset operating point with
 every device in it, and the amplify term is the output noise at the amplify operating point.
-Both are referred to the input by the gain of 2. At ss_hot:
+Both are referred to the input by the gain of 2. The parts at ss_hot, from the same run:
 
 ==========================================  ========
 Part                                        uV rms
@@ -161,7 +163,8 @@ before the offset readout bring the virtual grounds back from the held reset, so
 is read at the normal output common mode.
 
 The test-mode testbench runs the whole program at ss_cold and 1.1 V with the sequencer's gate
-netlist and a full-scale input from the tester. It gives:
+netlist and a full-scale input from the tester. In ``signoff run signoff/stage.toml`` on
+2026-12-20 it gave:
 
 =============================================  ==========================
 Figure                                         ss_cold, 1.1 V
