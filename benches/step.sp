@@ -1,4 +1,4 @@
-* step: alternating full-scale steps, two of them in stretched amplify phases
+* step: full-scale steps of both signs, two of them in stretched amplify phases, and small signals
 
 .include $ROOT/cells/stage.spice
 .include $ROOT/benches/harness.spice
@@ -21,16 +21,17 @@ vclk clk 0 pwl(0 0 7.5u 0 7.502u {vdd} 10u {vdd} 10.002u 0 12.5u 0 12.502u {vdd}
 + 65u {vdd} 65.002u 0 67.5u 0 67.502u {vdd} 77.5u {vdd} 77.502u 0 80u 0 80.002u {vdd}
 + 90u {vdd} 90.002u 0)
 
-* Plus and minus full scale, changed at the start of reset so that the input is
-* steady when ph1e samples it, some tens of ns after the clock edge
+* Plus and minus full scale, then zero and a tenth of full scale for the output common
+* mode of small signals, then full scale again; the input changes at the start of reset so
+* that it is steady when ph1e samples it, some tens of ns after the clock edge
 vsigp sigp 0 pwl(0 {vicm} 35u {vicm} 35.002u {vicm + fs/2}
-+ 40u {vicm + fs/2} 40.002u {vicm - fs/2} 45u {vicm - fs/2} 45.002u {vicm + fs/2}
-+ 50u {vicm + fs/2} 50.002u {vicm - fs/2} 55u {vicm - fs/2} 55.002u {vicm + fs/2}
++ 40u {vicm + fs/2} 40.002u {vicm - fs/2} 45u {vicm - fs/2} 45.002u {vicm}
++ 50u {vicm} 50.002u {vicm + fs/20} 55u {vicm + fs/20} 55.002u {vicm + fs/2}
 + 60u {vicm + fs/2} 60.002u {vicm - fs/2} 65u {vicm - fs/2} 65.002u {vicm + fs/2}
 + 77.5u {vicm + fs/2} 77.502u {vicm - fs/2})
 vsign sign 0 pwl(0 {vicm} 35u {vicm} 35.002u {vicm - fs/2}
-+ 40u {vicm - fs/2} 40.002u {vicm + fs/2} 45u {vicm + fs/2} 45.002u {vicm - fs/2}
-+ 50u {vicm - fs/2} 50.002u {vicm + fs/2} 55u {vicm + fs/2} 55.002u {vicm - fs/2}
++ 40u {vicm - fs/2} 40.002u {vicm + fs/2} 45u {vicm + fs/2} 45.002u {vicm}
++ 50u {vicm} 50.002u {vicm - fs/20} 55u {vicm - fs/20} 55.002u {vicm - fs/2}
 + 60u {vicm - fs/2} 60.002u {vicm + fs/2} 65u {vicm + fs/2} 65.002u {vicm - fs/2}
 + 77.5u {vicm - fs/2} 77.502u {vicm + fs/2})
 vvcm vcmsrc 0 {vicm}

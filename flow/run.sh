@@ -13,6 +13,9 @@ mkdir -p "$work"
 # Yosys's abc hangs with a long TMPDIR when TERM is unset or dumb
 export TMPDIR=/tmp
 
+# A calling make's jobserver flags stop the stock flow's make at its first target
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 cd "$work"
 make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$OLDPWD/flow/config.mk" \

@@ -124,6 +124,38 @@ def test_common_mode_worst_in_both_orders():
     assert figures(record(phases))["vocm_err_mv"] == pytest.approx(-20, abs=0.01)
 
 
+def test_common_mode_worst_in_a_small_signal_phase():
+    # zero input leaves the output common mode furthest from target, full scale pulls it in
+    phases = base()
+    phases[0] = normal(0.0, cm_error=-0.022)
+    phases[1] = normal(0.25, cm_error=-0.011)
+    result = figures(record(phases))
+    assert result["vocm_err_mv"] == pytest.approx(-22, abs=0.01)
+    assert result["vocm_small_mv"] == pytest.approx(-22, abs=0.01)
+
+
+def test_small_signal_common_mode_apart_from_full_scale():
+    phases = [normal(0.0, cm_error=0.004), normal(0.025, cm_error=-0.008), normal(0.25),
+              normal(-0.25, cm_error=0.015), stretched(0.25), stretched(-0.25)]
+    result = figures(record(phases))
+    assert result["vocm_small_mv"] == pytest.approx(-8, abs=0.01)
+    assert result["vocm_err_mv"] == pytest.approx(15, abs=0.01)
+    phases[0], phases[1] = normal(0.0, cm_error=-0.008), normal(0.025, cm_error=0.004)
+    assert figures(record(phases))["vocm_small_mv"] == pytest.approx(-8, abs=0.01)
+
+
+def test_stretched_phases_leave_the_common_mode_alone():
+    phases = base()
+    phases[5] = (0.25, 10e-6, 0.2e-6, 0.050, None)
+    assert figures(record(phases))["vocm_err_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_no_small_signal_phase_is_an_error():
+    phases = [normal(0.25), normal(-0.25), stretched(0.25), stretched(-0.25)]
+    with pytest.raises(WaveError):
+        figures(record(phases))
+
+
 def test_supply_current_is_the_mean_over_whole_periods():
     result = figures(record(base(), reset_current=10e-6, amplify_current=30e-6))
     assert result["idd_ua"] == pytest.approx(20.0, rel=0.002)
@@ -153,7 +185,7 @@ def test_script_prints_figures(tmp_path):
     result = run_script(str(path))
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["gain_error_pct", "t_settle_us", "vocm_err_mv", "idd_ua"]
+    assert names == ["gain_error_pct", "t_settle_us", "vocm_err_mv", "vocm_small_mv", "idd_ua"]
 
 
 @pytest.mark.parametrize("case", ["step_garbled.dat", "step_missing_column.dat", "step_empty.dat"])

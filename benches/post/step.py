@@ -12,7 +12,7 @@ from waves import WaveError, high_windows, read_waves, report, value_at  # noqa:
 SETTLE_BAND = 0.5e-3     # 0.1% of the 0.5 V step
 TARGET_CM = 0.6
 SAMPLE_LEAD = 10e-9      # converter samples just before the clock falls
-FULL_SCALE_MIN = 0.1     # windows with a smaller input are not full-scale steps
+FULL_SCALE_MIN = 0.1     # phases with a smaller input are small-signal ones
 STRETCHED = 1.5          # an amplify phase this much longer than the median is stretched
 COLUMNS = ["v(clk)", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "i(vsupply)"]
 
@@ -48,20 +48,24 @@ def step_figures(waves):
     vocm = 0.5 * (waves["v(outp)"] + waves["v(outn)"])
     vid = waves["v(inp)"] - waves["v(inn)"]
     windows, normal_length = amplify_windows(waves)
-    normal, stretched, plus, minus = [], [], [], []
+    normal, small, stretched, plus, minus = [], [], [], [], []
     for start, end in windows:
         level = value_at(time, vid, start - SAMPLE_LEAD)
-        if abs(level) < FULL_SCALE_MIN:
-            continue
         if end - start > STRETCHED * normal_length:
-            stretched.append((start, end))
+            if abs(level) >= FULL_SCALE_MIN:
+                stretched.append((start, end))
+            continue
+        normal.append((start, end))
+        if abs(level) < FULL_SCALE_MIN:
+            small.append((start, end))
         else:
-            normal.append((start, end))
             (plus if level > 0 else minus).append((start, end))
     if not stretched:
         raise WaveError("no stretched amplify phase to take the settling reference from")
     if not plus or not minus:
         raise WaveError("no settled plus and minus full-scale phases")
+    if not small:
+        raise WaveError("no small-signal phase for the output common mode")
 
     # Gain from the last plus and minus phases
     high, low = plus[-1], minus[-1]
@@ -69,9 +73,11 @@ def step_figures(waves):
     in_span = value_at(time, vid, high[0] - SAMPLE_LEAD) - value_at(time, vid, low[0] - SAMPLE_LEAD)
     gain_error = 100.0 * (out_span / (2.0 * in_span) - 1.0)
 
-    # Output common mode, signed, where it is furthest from target
-    cm_errors = [value_at(time, vocm, end - SAMPLE_LEAD) - TARGET_CM for _, end in normal]
-    vocm_error = max(cm_errors, key=abs)
+    # Output common mode, signed, where it is furthest from target: every normal phase,
+    # and the small-signal ones alone
+    def cm_error(phases):
+        errors = [value_at(time, vocm, end - SAMPLE_LEAD) - TARGET_CM for _, end in phases]
+        return max(errors, key=abs)
 
     settle = max(settle_time(time, vod, start, end) for start, end in stretched)
 
@@ -88,7 +94,8 @@ def step_figures(waves):
     return {
         "gain_error_pct": gain_error,
         "t_settle_us": settle * 1e6,
-        "vocm_err_mv": vocm_error * 1e3,
+        "vocm_err_mv": cm_error(normal) * 1e3,
+        "vocm_small_mv": cm_error(small) * 1e3,
         "idd_ua": idd * 1e6,
     }
 
