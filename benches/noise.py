@@ -5,7 +5,8 @@ operating point. The reset term is the charge that the virtual grounds hold when
 switches open, sum of C (v(vg) - v(plate)) over every capacitor on them, over Cf, and the
 amplify term is the output noise. Each source is counted once: every device stays in the
 reset integral and no kT/C is added, and the passive share printed beside it is the
-root-sum-square of the sampling network's own per-device integrals.
+root-sum-square of the sampling network's own per-device integrals. Both phases are also
+split into device groups, found by the nets each device touches.
 """
 
 import math
@@ -34,6 +35,16 @@ KIT_CAPACITORS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 # the top level itself are the testbench's probes and DC paths.
 PASSIVE_INSTANCES = ("xrsp", "xrsn", "xdivider")
 OTHER_INSTANCES = ("xbias", "xclockgen", "xmux", "xvgref", "xrvcm", "xrclk", "xrpre")
+
+# Noise groups in the order they are printed, and the opamp nets that define them. Inside
+# the core, an opamp net is xopamp.NET in the schematic and xopamp_NET in the extracted
+# netlist. The opamp's ports are the core's, so they keep their own names.
+GROUPS = ("loads", "pair", "tail", "second_stage", "nulling", "sense", "sampling", "other")
+OPAMP = "xopamp"
+FIRST_OUTPUTS = ("firstp", "firstn")
+INPUTS = ("vgp", "vgn")
+OUTPUTS = ("oap", "oan")
+MILLER = ("millerp", "millern")
 
 NODE_COUNTS = {"b": 2, "c": 2, "d": 2, "e": 4, "f": 2, "g": 4, "h": 2, "i": 2, "j": 3, "k": 0,
                "l": 2, "m": 4, "q": 3, "r": 2, "s": 4, "v": 2, "w": 2}
@@ -338,9 +349,170 @@ def channel(leaf):
     model = leaf.model or ""
     if (leaf.kind == "m" or "fet_" in model) and len(leaf.nodes) >= 3:
         return [leaf.nodes[0], leaf.nodes[2]]
-    if leaf.kind == "r" or "__res_" in model:
+    if is_resistor(leaf):
         return leaf.nodes[:2]
     return []
+
+
+def is_resistor(leaf):
+    return leaf.kind == "r" or "__res_" in (leaf.model or "")
+
+
+def is_fet(leaf):
+    return (leaf.kind == "m" or "fet_" in (leaf.model or "")) and len(leaf.nodes) >= 4
+
+
+def polarity(leaf):
+    name = leaf.model or (leaf.values[0] if leaf.values else "")
+    for kind in ("nfet", "pfet"):
+        if kind in name:
+            return kind
+    raise NoiseError(f"{leaf.origin}: {leaf.path} is neither an nfet nor a pfet")
+
+
+def opamp_net(net):
+    """The opamp's name for a net, or None for a net of another cell."""
+    head, _, name = net.rpartition(".")
+    if not head:
+        return net
+    if head.rpartition(".")[2] == OPAMP:
+        return name
+    if name.startswith(OPAMP + "_"):
+        return name[len(OPAMP) + 1:]
+    return None
+
+
+def resistor_chains(leaves):
+    """Resistors in series, as [(paths, end nets)].
+
+    Magic extracts a long resistor as a string of segments, so a string is classified by
+    the nets at its two ends. A joint is a net with two resistor ends and nothing else but
+    capacitors, which the extraction puts on every segment.
+    """
+    resistors = [leaf for leaf in leaves if is_resistor(leaf)]
+    touched = {"0"}
+    for leaf in leaves:
+        if is_resistor(leaf):
+            touched.update(leaf.nodes[2:])
+        elif not leaf.is_capacitor():
+            touched.update(leaf.nodes)
+
+    joints = {}
+    for leaf in resistors:
+        for net in leaf.nodes[:2]:
+            if net not in touched:
+                joints.setdefault(net, []).append(leaf.path)
+    inner = {net: paths for net, paths in joints.items() if len(paths) == 2}
+
+    parent = {leaf.path: leaf.path for leaf in resistors}
+
+    def root(path):
+        while parent[path] != path:
+            path = parent[path]
+        return path
+
+    for paths in inner.values():
+        for path in paths[1:]:
+            parent[root(path)] = root(paths[0])
+
+    chains = {}
+    for leaf in resistors:
+        paths, ends = chains.setdefault(root(leaf.path), ([], set()))
+        paths.append(leaf.path)
+        ends.update(net for net in leaf.nodes[:2] if net not in inner)
+    return list(chains.values())
+
+
+def device_groups(leaves, values):
+    """Noise group of every leaf, as {path: group}.
+
+    Each rule runs over the whole netlist before the next one, and the first rule to name a
+    device wins, so the order of the netlist lines does not matter.
+    """
+    passive = passive_leaves(leaves, values)
+    groups = {}
+    core = []
+    for leaf in leaves:
+        top = leaf.path.split(".")[0]
+        if leaf.path in passive:
+            groups[leaf.path] = "sampling"
+        elif top in OTHER_INSTANCES or "." not in leaf.path:
+            groups[leaf.path] = "other"
+        else:
+            core.append(leaf)
+    core_paths = {leaf.path for leaf in core}
+    fets = [leaf for leaf in core if is_fet(leaf)]
+    chains = [(paths, ends) for paths, ends in resistor_chains(leaves)
+              if set(paths) <= core_paths]
+
+    def named(nets, names):
+        return any(opamp_net(net) in names for net in nets)
+
+    def to_body(net, body):
+        return [paths for paths, ends in chains if ends == {net, body}]
+
+    def sourced(net, leaf):
+        return net == leaf.nodes[3] or bool(to_body(net, leaf.nodes[3]))
+
+    def claim(paths, group):
+        for path in paths:
+            groups.setdefault(path, group)
+
+    # transistors named by their own nets
+    for leaf in fets:
+        ends, gate, kind = channel(leaf), leaf.nodes[1], polarity(leaf)
+        if kind == "nfet" and named(ends, FIRST_OUTPUTS):
+            claim([leaf.path], "loads")
+        elif kind == "pfet" and opamp_net(gate) in INPUTS:
+            claim([leaf.path], "pair")
+        elif kind == "pfet" and any(opamp_net(end) == "tail" and sourced(other, leaf)
+                                    for end, other in (ends, ends[::-1])):
+            claim([leaf.path], "tail")
+        elif kind == "nfet" and opamp_net(gate) in FIRST_OUTPUTS:
+            claim([leaf.path], "second_stage")
+        elif kind == "pfet" and named(ends, OUTPUTS):
+            claim([leaf.path], "second_stage")
+
+    # cascodes on the drains of the second-stage nfets
+    drains = {net for leaf in fets
+              if groups.get(leaf.path) == "second_stage" and polarity(leaf) == "nfet"
+              for net in channel(leaf) if not sourced(net, leaf)}
+    cascodes = [leaf for leaf in fets if leaf.path not in groups and polarity(leaf) == "nfet"
+                and set(channel(leaf)) & drains]
+    claim([leaf.path for leaf in cascodes], "second_stage")
+
+    # Cascode bias. Only a gate net of the opamp's own counts, because the present
+    # cascodes take their gate from the pair's tail, whose devices have groups of their own.
+    bias = {leaf.nodes[1] for leaf in cascodes
+            if "." in leaf.nodes[1] and opamp_net(leaf.nodes[1]) is not None}
+    claim([leaf.path for leaf in fets if set(channel(leaf)) & bias], "second_stage")
+    for paths, ends in chains:
+        if ends & bias:
+            claim(paths, "second_stage")
+
+    # resistors in a grouped transistor's source
+    for group in GROUPS:
+        for leaf in fets:
+            body = leaf.nodes[3]
+            if groups.get(leaf.path) == group and body not in channel(leaf):
+                for net in channel(leaf):
+                    for paths in to_body(net, body):
+                        claim(paths, group)
+
+    # resistor strings named by their end nets
+    for paths, ends in chains:
+        if named(ends, MILLER):
+            claim(paths, "nulling")
+        elif named(ends, ("loadgate",)) and named(ends, FIRST_OUTPUTS):
+            claim(paths, "sense")
+
+    for leaf in core:
+        groups.setdefault(leaf.path, "other")
+
+    empty = [group for group in GROUPS if group != "other" and group not in groups.values()]
+    if empty:
+        raise NoiseError(f"no device falls in {', '.join(empty)}")
+    return groups
 
 
 # ngspice runs
@@ -391,9 +563,8 @@ def reset_lines(source):
 
 
 def amplify_lines(source):
-    return [f"noise v(outp,outn) {source} {BAND}",
-            "echo begin amplify", "print onoise_total", "echo end amplify",
-            *density_lines("amplify")]
+    return [f"noise v(outp,outn) {source} {BAND} 1",
+            "echo begin amplify", "print all", "echo end amplify", *density_lines("amplify")]
 
 
 def density_lines(phase):
@@ -406,12 +577,16 @@ def density_lines(phase):
             f"wrdata noise_{phase}.dat onoise_spectrum"]
 
 
-def reset_integrals(log):
-    """Output rms noise of the reset charge and of each noise device, in volts."""
-    values = {name: value for name, value in figures(block(log, "reset")).items()
+def integrals(log, phase):
+    """Output rms noise of a phase and of each noise device, in volts."""
+    text = block(log, phase)
+    for line in text.splitlines():
+        if line.strip().lower().startswith("onoise_total") and not FIGURE.match(line.strip()):
+            raise NoiseError(f"unreadable line in the {phase} phase: {line.strip()}")
+    values = {name: value for name, value in figures(text).items()
               if name.startswith("onoise_total")}
     if "onoise_total" not in values:
-        raise NoiseError("ngspice printed no onoise_total for the reset charge")
+        raise NoiseError(f"ngspice printed no onoise_total for the {phase} phase")
     total = values.pop("onoise_total")
     names = {name[len("onoise_total") + 1:]: value for name, value in values.items()}
     # a device's own generators are printed beside it as DEVICE_GENERATOR (resistors) or
@@ -420,20 +595,14 @@ def reset_integrals(log):
                if not any(name[:cut] in names and name[cut] in "_."
                           for cut in range(1, len(name)))}
     if not devices:
-        raise NoiseError("ngspice printed no per-device noise integrals")
+        raise NoiseError(f"ngspice printed no per-device noise integrals in the {phase} phase")
     if any(value < 0 or math.isnan(value) for value in devices.values()) or math.isnan(total):
-        raise NoiseError("negative or nan noise integral in the reset phase")
+        raise NoiseError(f"negative or nan noise integral in the {phase} phase")
     summed = math.sqrt(sum(value ** 2 for value in devices.values()))
     if not math.isclose(summed, total, rel_tol=1e-3, abs_tol=1e-15):
-        raise NoiseError(f"per-device integrals add to {summed:.4e} V, not {total:.4e} V")
+        raise NoiseError(f"per-device integrals of the {phase} phase add to {summed:.4e} V, "
+                         f"not {total:.4e} V")
     return total, devices
-
-
-def amplify_integral(log):
-    values = figures(block(log, "amplify"))
-    if "onoise_total" not in values or math.isnan(values["onoise_total"]):
-        raise NoiseError("ngspice printed no onoise_total for the amplify phase")
-    return values["onoise_total"]
 
 
 def device_leaf(device, paths):
@@ -453,6 +622,23 @@ def passive_share(devices, leaves, values):
     power = sum(value ** 2 for device, value in devices.items()
                 if device_leaf(device, paths) in passive)
     return math.sqrt(power)
+
+
+def group_shares(devices, total, groups):
+    """Root-sum-square of the per-device integrals in each noise group, in volts."""
+    paths = set(groups)
+    power = dict.fromkeys(GROUPS, 0.0)
+    for device, value in devices.items():
+        power[groups[device_leaf(device, paths)]] += value ** 2
+    summed = math.sqrt(sum(power.values()))
+    if not math.isclose(summed, total, rel_tol=1e-3, abs_tol=1e-15):
+        raise NoiseError(f"noise groups add to {summed:.4e} V, not {total:.4e} V")
+    return {group: math.sqrt(value) for group, value in power.items()}
+
+
+def group_figures(phase, shares, gain):
+    """Input-referred share of each group in microvolts."""
+    return {f"{phase}_{group}_uv": shares[group] / gain * 1e6 for group in GROUPS}
 
 
 def estimate(reset, passive, amplify, gain):
@@ -539,10 +725,16 @@ def main():
         values = capacitor_values(found, measure_kit_capacitors(found, header, folder))
         gain = signal_gain(values)
 
+        groups = device_groups(leaves, values)
+
         log = simulate(stage_deck(header, netlist_path, values), folder, "noise")
-        reset, devices = reset_integrals(log)
-        passive = passive_share(devices, leaves, values)
-        results = estimate(reset, passive, amplify_integral(log), gain)
+        reset, reset_devices = integrals(log, "reset")
+        amplify, amplify_devices = integrals(log, "amplify")
+        passive = passive_share(reset_devices, leaves, values)
+        results = estimate(reset, passive, amplify, gain)
+        results.update(group_figures("reset", group_shares(reset_devices, reset, groups), gain))
+        results.update(group_figures("amplify", group_shares(amplify_devices, amplify, groups),
+                                     gain))
         hand = hand_passive(values, kelvin)
     except (OSError, ValueError, NoiseError) as error:
         print(f"noise: {error}", file=sys.stderr)

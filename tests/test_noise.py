@@ -49,7 +49,7 @@ def test_sampled_switch_noise_is_kt_over_c(tmp_path):
     text = noise.deck("sampled switch noise", [case("noise_switch.spice")], values,
                       noise.reset_lines("vxp"))
     log = noise.simulate(text, str(tmp_path), "switch", timeout=60)
-    reset, devices = noise.reset_integrals(log)
+    reset, devices = noise.integrals(log, "reset")
     passive = noise.passive_share(devices, leaves, values)
     gain = noise.signal_gain(values)
     figures = noise.estimate(reset, passive, 0.0, gain)
@@ -69,7 +69,7 @@ def test_reset_density_table_adds_up_to_the_integral(tmp_path):
     values = unit_values(leaves_of("noise_switch.spice"))
     text = noise.deck("sampled switch noise", [case("noise_switch.spice")], values,
                       noise.reset_lines("vxp"))
-    reset, _ = noise.reset_integrals(noise.simulate(text, str(tmp_path), "switch", timeout=60))
+    reset, _ = noise.integrals(noise.simulate(text, str(tmp_path), "switch", timeout=60), "reset")
     with open(tmp_path / "noise_reset.dat") as handle:
         assert handle.readline().split() == ["frequency", "onoise_spectrum"]
         table = [[float(value) for value in line.split()] for line in handle]
@@ -81,6 +81,21 @@ def test_reset_density_table_adds_up_to_the_integral(tmp_path):
     integral = sum((frequency[k + 1] - frequency[k]) * (power[k + 1] + power[k]) / 2
                    for k in range(len(table) - 1))
     assert math.sqrt(integral) == pytest.approx(reset, rel=0.01)
+
+
+def test_amplify_integrals_are_kt_over_c_on_each_output(tmp_path):
+    # Each output holds kT/C on 1 pF whatever its resistors, so the differential output
+    # is sqrt(2 kT/C) = 91.0 uV at 300.15 K.
+    text = "\n".join(["* outputs with resistors and capacitors",
+                      f".include {case('noise_outputs.spice')}", ".control",
+                      "set num_threads=1", *noise.amplify_lines("vxp"), ".endc", ".end"]) + "\n"
+    log = noise.simulate(text, str(tmp_path), "outputs", timeout=60)
+    amplify, devices = noise.integrals(log, "amplify")
+
+    assert math.sqrt(2 * noise.BOLTZMANN * 300.15 / 1e-12) * 1e6 == pytest.approx(91.0, abs=0.1)
+    assert amplify * 1e6 == pytest.approx(91.0, rel=0.05)
+    assert sorted(devices) == ["rn", "rp", "rx"]
+    assert (tmp_path / "noise_amplify.dat").exists()
 
 
 def test_charge_source_reads_inner_plates_by_their_hierarchical_names():
@@ -147,7 +162,7 @@ def test_sampling_network_devices_are_passive():
 
 def test_passive_share_from_per_device_integrals():
     leaves = leaves_of("noise_groups.spice")
-    reset, devices = noise.reset_integrals(read_log("noise_reset.log"))
+    reset, devices = noise.integrals(read_log("noise_reset.log"), "reset")
     assert reset == pytest.approx(1.3e-4)
     assert devices == pytest.approx({
         "m.xcore.xpair.msky130_fd_pr__pfet_01v8_lvt": 1.2e-4,
@@ -155,7 +170,6 @@ def test_passive_share_from_per_device_integrals():
         "r.xrsp.x0.rbody": 4e-5,
     })
     assert noise.passive_share(devices, leaves, unit_values(leaves)) == pytest.approx(5e-5)
-    assert noise.amplify_integral(read_log("noise_reset.log")) == pytest.approx(2e-4)
 
 
 def test_noise_device_outside_the_netlist_fails():
@@ -165,18 +179,129 @@ def test_noise_device_outside_the_netlist_fails():
                             unit_values(leaves))
 
 
+STAGE_GROUPS = {
+    "loads": ["xcore.xopamp.xmln", "xcore.xopamp.xmlp", "xcore.xopamp.xrlp"],
+    "pair": ["xcore.xopamp.xma", "xcore.xopamp.xmb"],
+    "tail": ["xcore.xopamp.xmt"],
+    "second_stage": ["xcore.xopamp.rdegp", "xcore.xopamp.xmcasc", "xcore.xopamp.xmcp",
+                     "xcore.xopamp.xmnp", "xcore.xopamp.xmsp", "xcore.xopamp.xrcasc"],
+    "nulling": ["xcore.xopamp.xrzp"],
+    "sense": ["xcore.xopamp.xrcn", "xcore.xopamp.xrcp"],
+    "sampling": ["xcore.xsampler.xmresetp", "xrsp"],
+    "other": ["rfp", "vprobep", "xbias.xm3", "xcore.xcmfb.xmlinkp", "xcore.xopamp.xccasc",
+              "xcore.xopamp.xccp", "xcore.xopamp.xmwp", "xcore.xsampler.xc1n",
+              "xcore.xsampler.xc1p", "xcore.xsampler.xcfn", "xcore.xsampler.xcfp"],
+}
+
+EXTRACTED_GROUPS = {
+    "loads": ["xcore.x3", "xcore.x4", "xcore.x5"],
+    "pair": ["xcore.x1", "xcore.x2"],
+    "tail": ["xcore.x0"],
+    "second_stage": ["xcore.x10", "xcore.x11", "xcore.x12", "xcore.x13", "xcore.x14",
+                     "xcore.x9"],
+    "nulling": ["xcore.x15"],
+    "sense": ["xcore.x6", "xcore.x7", "xcore.x8"],
+    "sampling": ["xcore.x19", "xrsp"],
+    "other": ["rfp", "vprobep", "xbias.xm3", "xcore.c0", "xcore.c1", "xcore.x16", "xcore.x17",
+              "xcore.x18", "xcore.x20", "xcore.x21", "xcore.x22", "xcore.x23", "xcore.x24"],
+}
+
+
+def members(groups):
+    found = {group: [] for group in noise.GROUPS}
+    for path, group in groups.items():
+        found[group].append(path)
+    return {group: sorted(paths) for group, paths in found.items()}
+
+
+def test_each_device_of_the_schematic_falls_in_its_group():
+    leaves = leaves_of("noise_stage.spice")
+    assert members(noise.device_groups(leaves, unit_values(leaves))) == STAGE_GROUPS
+
+
+def test_extracted_core_is_grouped_by_its_net_names():
+    leaves = leaves_of("noise_extracted.spice")
+    assert members(noise.device_groups(leaves, unit_values(leaves))) == EXTRACTED_GROUPS
+
+
+@pytest.mark.parametrize("name", ["noise_stage.spice", "noise_extracted.spice"])
+def test_groups_do_not_depend_on_the_order_of_the_netlist(name):
+    leaves = leaves_of(name)
+    values = unit_values(leaves)
+    assert noise.device_groups(leaves[::-1], values) == noise.device_groups(leaves, values)
+
+
+def test_groups_add_up_to_each_phase():
+    leaves = leaves_of("noise_stage.spice")
+    groups = noise.device_groups(leaves, unit_values(leaves))
+    log = read_log("noise_stage.log")
+    reset, reset_devices = noise.integrals(log, "reset")
+    amplify, amplify_devices = noise.integrals(log, "amplify")
+    reset_shares = noise.group_shares(reset_devices, reset, groups)
+    amplify_shares = noise.group_shares(amplify_devices, amplify, groups)
+
+    assert reset == pytest.approx(3.078295e-4)
+    assert amplify == pytest.approx(3.723399e-4)
+    assert reset_shares == pytest.approx({
+        "loads": 1.3e-4, "pair": 1e-4, "tail": 2e-5, "second_stage": 7e-5, "nulling": 5e-6,
+        "sense": 5e-6, "sampling": 2.5e-4, "other": 3e-6}, rel=1e-6)
+    assert amplify_shares == pytest.approx({
+        "loads": 3e-4, "pair": 2e-4, "tail": 1e-6, "second_stage": 4e-5, "nulling": 3e-5,
+        "sense": 5e-5, "sampling": 6e-5, "other": 6e-6}, rel=1e-6)
+    assert math.hypot(*reset_shares.values()) == pytest.approx(reset, rel=1e-6)
+    assert reset_shares["sampling"] == pytest.approx(
+        noise.passive_share(reset_devices, leaves, unit_values(leaves)))
+
+    figures = noise.group_figures("amplify", amplify_shares, 2.0)
+    assert list(figures) == [f"amplify_{group}_uv" for group in noise.GROUPS]
+    assert figures["amplify_loads_uv"] == pytest.approx(150.0)
+    assert figures["amplify_pair_uv"] == pytest.approx(100.0)
+
+
 # Failures
+
+def test_groups_that_miss_the_total_fail():
+    leaves = leaves_of("noise_stage.spice")
+    groups = noise.device_groups(leaves, unit_values(leaves))
+    amplify, devices = noise.integrals(read_log("noise_stage.log"), "amplify")
+    with pytest.raises(noise.NoiseError, match="noise groups add to"):
+        noise.group_shares(devices, amplify * 1.01, groups)
+
+
+def test_amplify_block_with_no_per_device_lines_fails():
+    with pytest.raises(noise.NoiseError, match="no per-device noise integrals in the amplify"):
+        noise.integrals(read_log("noise_reset.log"), "amplify")
+
+
+def test_amplify_device_outside_the_netlist_fails():
+    leaves = leaves_of("noise_stage.spice")
+    groups = noise.device_groups(leaves, unit_values(leaves))
+    amplify, devices = noise.integrals(read_log("noise_amplify_stranger.log"), "amplify")
+    with pytest.raises(noise.NoiseError, match="xmextra.* is not in the netlist"):
+        noise.group_shares(devices, amplify, groups)
+
+
+def test_unreadable_amplify_integral_fails():
+    with pytest.raises(noise.NoiseError, match="unreadable line in the amplify phase"):
+        noise.integrals(read_log("noise_amplify_garbled.log"), "amplify")
+
+
+def test_netlist_without_the_opamp_nets_fails_to_group():
+    leaves = leaves_of("noise_groups.spice")
+    with pytest.raises(noise.NoiseError, match="no device falls in loads, tail, second_stage"):
+        noise.device_groups(leaves, unit_values(leaves))
+
 
 def test_per_device_integrals_that_miss_the_total_fail():
     with pytest.raises(noise.NoiseError, match="add to"):
-        noise.reset_integrals(read_log("noise_reset_sum.log"))
+        noise.integrals(read_log("noise_reset_sum.log"), "reset")
 
 
 def test_truncated_log_fails():
     with pytest.raises(noise.NoiseError, match="no reset block"):
-        noise.reset_integrals(read_log("noise_reset_truncated.log"))
+        noise.integrals(read_log("noise_reset_truncated.log"), "reset")
     with pytest.raises(noise.NoiseError, match="no amplify block"):
-        noise.amplify_integral(read_log("noise_reset_truncated.log"))
+        noise.integrals(read_log("noise_reset_truncated.log"), "amplify")
 
 
 def test_failed_operating_point_fails():
@@ -186,7 +311,7 @@ def test_failed_operating_point_fails():
 
 def test_empty_log_fails():
     with pytest.raises(noise.NoiseError, match="no reset block"):
-        noise.reset_integrals("")
+        noise.integrals("", "reset")
 
 
 def test_capacitor_with_no_value_fails():
