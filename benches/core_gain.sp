@@ -2,7 +2,7 @@
 
 * The core alone, held in amplify (ph2 high, reset switches open) with DC phase levels. Each
 * virtual ground is fed from its AC source through 1 F and held at DC by 1e12 ohm from its own
-* opamp output with a 0.45 V battery, so the outputs sit at the 0.6 V amplify level. The
+* opamp output with a 0.4 V battery, so the outputs sit at the 0.6 V amplify level. The
 * common mode is held at DC by an ideal loop onto cmfb through a huge inductor, open in AC.
 * These are testbench fixtures only.
 
@@ -13,8 +13,8 @@ vsupply vdd 0 {vdd}
 ibias pbias 0 1u
 xunit pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-vvgref vg_ref 0 0.15
-vpreset plate_preset 0 0.2
+vvgref vg_ref 0 0.2
+vvcm vcm 0 0.6
 vprecharge precharge 0 0
 
 * amplify phase levels
@@ -32,7 +32,7 @@ vq2b q2b 0 0
 vxp xp 0 0.1875
 vxn xn 0 0.1875
 
-xcore vdd 0 vgp vgn outp outn outp outn xp xn tail cmfb pbias vg_ref plate_preset precharge
+xcore vdd 0 vgp vgn outp outn outp outn xp xn tail cmfb pbias vg_ref vcm precharge
 + ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b core
 
 * 2 pF load a side
@@ -45,9 +45,9 @@ vinn inn 0 dc 0 ac -0.5
 cinp inp vgp 1
 cinn inn vgn 1
 rfbp vgp shiftp 1e12 noisy=0
-vshiftp outp shiftp 0.45
+vshiftp outp shiftp 0.4
 rfbn vgn shiftn 1e12 noisy=0
-vshiftn outn shiftn 0.45
+vshiftn outn shiftn 0.4
 
 * common-mode loop onto cmfb
 bcm cmdrive 0 v = v(pbias) + 10*((v(outp) + v(outn))/2 - 0.6)

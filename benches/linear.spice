@@ -28,9 +28,9 @@ xrpre pre_src precharge 0 sky130_fd_pr__res_high_po_0p69 L=1 mult=1 m=1
 xbias vdd 0 pbias nbias bias
 xclockgen vdd 0 clk 0 0 ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b clockgen
 xdivider vdd 0 inp inn xp xn ph2 0 divider
-xcore vdd 0 vgp vgn oap oan outp outn xp xn tail cmfb pbias vg_ref plate_preset
+xcore vdd 0 vgp vgn oap oan outp outn xp xn tail cmfb pbias vg_ref vcm
 + precharge ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b core
-xvgref 0 vcm vg_ref plate_preset vgref
+xvgref 0 vcm vg_ref vgref
 xmux vdd 0 outp outn vgp vgn atest 0 0 0 ph1e mux
 
 * Wire loads as in the stage

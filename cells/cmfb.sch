@@ -21,14 +21,14 @@ C {devices/ipin.sym} -500 390 0 0 {name=p14 lab=q1}
 C {devices/ipin.sym} -500 420 0 0 {name=p15 lab=q1b}
 C {devices/ipin.sym} -500 450 0 0 {name=p16 lab=q2}
 C {devices/ipin.sym} -500 480 0 0 {name=p17 lab=q2b}
-C {devices/ipin.sym} -500 510 0 0 {name=p18 lab=plate_preset}
-T {replica, one input device a side, n-wells on vdd} 0 -160 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -500 510 0 0 {name=p18 lab=vcm}
+T {replica, two input devices a side, n-wells on vdd} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=Mreftail W=4 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l54 sig_type=std_logic lab=tail_ref}
 C {devices/lab_pin.sym} 120 -90 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 -60 0 0 {name=l56 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 120 -60 2 0 {name=l57 sig_type=std_logic lab=vdd}
-T {one bias unit, 0.5 uA a device like the pair} 150 -80 0 0 0.3 0.3 {}
+T {two bias units, 0.5 unit a device like the pair} 150 -80 0 0 0.3 0.3 {}
 T {the same unit as the opamp tail, so the densities track at every corner} 150 -55 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 60 0 0 {name=Mrefp W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l58 sig_type=std_logic lab=ref_drain_p}
@@ -145,42 +145,6 @@ C {devices/lab_pin.sym} 950 480 0 0 {name=l129 sig_type=std_logic lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 450 0 0 {name=C4u5 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 420 0 0 {name=l310 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1050 480 0 0 {name=l311 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 850 0 0 {name=C4u20 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1050 820 0 0 {name=l937 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1050 880 0 0 {name=l938 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 750 0 0 {name=C4u19 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1450 720 0 0 {name=l935 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1450 780 0 0 {name=l936 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 750 0 0 {name=C4u18 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1350 720 0 0 {name=l933 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1350 780 0 0 {name=l934 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 750 0 0 {name=C4u17 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1250 720 0 0 {name=l931 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1250 780 0 0 {name=l932 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 750 0 0 {name=C4u16 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1150 720 0 0 {name=l929 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1150 780 0 0 {name=l930 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 750 0 0 {name=C4u15 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1050 720 0 0 {name=l927 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1050 780 0 0 {name=l928 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 650 0 0 {name=C4u14 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1450 620 0 0 {name=l925 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1450 680 0 0 {name=l926 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 650 0 0 {name=C4u13 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1350 620 0 0 {name=l923 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1350 680 0 0 {name=l924 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 650 0 0 {name=C4u12 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1250 620 0 0 {name=l921 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1250 680 0 0 {name=l922 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 650 0 0 {name=C4u11 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1150 620 0 0 {name=l919 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1150 680 0 0 {name=l920 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 650 0 0 {name=C4u10 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1050 620 0 0 {name=l917 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1050 680 0 0 {name=l918 sig_type=std_logic lab=plate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 550 0 0 {name=C4u9 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1450 520 0 0 {name=l915 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1450 580 0 0 {name=l916 sig_type=std_logic lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 550 0 0 {name=C4u8 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1350 520 0 0 {name=l913 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1350 580 0 0 {name=l914 sig_type=std_logic lab=plate}
@@ -190,7 +154,7 @@ C {devices/lab_pin.sym} 1250 580 0 0 {name=l912 sig_type=std_logic lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 550 0 0 {name=C4u6 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 520 0 0 {name=l909 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1150 580 0 0 {name=l910 sig_type=std_logic lab=plate}
-T {C3 = 3 units, C4 = 20 units of 4 um (about 0.1 pF and 0.7 pF). C4 = 6 C3 would pass no shift. 20/3 centres the output common mode over the corners; one 6.9 um unit of C4 moved it by about 36 mV. One unit size, so the ratio holds over process.} 450 510 0 0 0.3 0.3 {}
+T {C3 = 6 units a side, C4 = 8 units of 4 um and a 3.4 um trim unit, plate switched between vcm and vss. C4 vcm = 2 C3 (0.6 V - vg) passes no shift at 8 units; the trim unit supplies the second stage's shift between the phases. One 4 um unit moves the output common mode by about 40 mV} 450 510 0 0 0.3 0.3 {}
 T {set again whenever the second stage changes} 450 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 450 0 0 {name=Mplate_ref W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l132 sig_type=std_logic lab=plate}
@@ -199,7 +163,7 @@ C {devices/lab_pin.sym} 1380 450 0 0 {name=l134 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 1420 450 2 0 {name=l135 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 570 0 0 {name=Mplate_ref_enable W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 540 0 0 {name=l136 sig_type=std_logic lab=plate_ref_series}
-C {devices/lab_pin.sym} 1420 600 0 0 {name=l137 sig_type=std_logic lab=vg_ref}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l137 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1380 570 0 0 {name=l138 sig_type=std_logic lab=precharge_b}
 C {devices/lab_pin.sym} 1420 570 2 0 {name=l139 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1550 450 0 0 {name=Mplate_ground W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -214,12 +178,12 @@ C {devices/lab_pin.sym} 1530 570 0 0 {name=l146 sig_type=std_logic lab=precharge
 C {devices/lab_pin.sym} 1570 570 2 0 {name=l147 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 450 0 0 {name=Mplate_preset W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 420 0 0 {name=l148 sig_type=std_logic lab=plate}
-C {devices/lab_pin.sym} 1720 480 0 0 {name=l149 sig_type=std_logic lab=plate_preset}
+C {devices/lab_pin.sym} 1720 480 0 0 {name=l149 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1680 450 0 0 {name=l150 sig_type=std_logic lab=precharge}
 C {devices/lab_pin.sym} 1720 450 2 0 {name=l151 sig_type=std_logic lab=vss}
 T {power-up precharge} 450 660 0 0 0.3 0.3 {}
 T {Chold is set to pbias - tail_ref off line, through Mlink, so the opamp tail cannot pull tail_ref} 450 690 0 0 0.3 0.3 {}
-T {outputs clamped to vss and plate at vcm / 3: 2 C3 x 0.15 V is close to C4 x 0.05 V, so cmfb keeps its reset charge at release} 450 720 0 0 0.3 0.3 {}
+T {outputs clamped to vss and plate at vcm, its reset level: cmfb starts 2 C3 x 0.2 V (about 30 mV) from its reset charge at release, which the refresh removes in a few periods} 450 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 750 0 0 {name=Mprecharge_invp W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 780 0 0 {name=l152 sig_type=std_logic lab=precharge_b}
 C {devices/lab_pin.sym} 470 720 0 0 {name=l153 sig_type=std_logic lab=vdd}
@@ -260,3 +224,62 @@ C {devices/lab_pin.sym} 1320 770 0 0 {name=l180 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1320 830 0 0 {name=l181 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 800 0 0 {name=l182 sig_type=std_logic lab=precharge}
 C {devices/lab_pin.sym} 1320 800 2 0 {name=l183 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 650 0 0 {name=C4trim model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 620 0 0 {name=l9013 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1150 680 0 0 {name=l9014 sig_type=std_logic lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 450 0 0 {name=C3p4 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 420 0 0 {name=l9015 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1900 480 0 0 {name=l9016 sig_type=std_logic lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 550 0 0 {name=C3p5 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 520 0 0 {name=l9017 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1900 580 0 0 {name=l9018 sig_type=std_logic lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 650 0 0 {name=C3p6 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 620 0 0 {name=l9019 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1900 680 0 0 {name=l9020 sig_type=std_logic lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 450 0 0 {name=C3n4 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 420 0 0 {name=l9021 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 2000 480 0 0 {name=l9022 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 550 0 0 {name=C3n5 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 520 0 0 {name=l9023 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 2000 580 0 0 {name=l9024 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 650 0 0 {name=C3n6 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 620 0 0 {name=l9025 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 2000 680 0 0 {name=l9026 sig_type=std_logic lab=outn}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 450 0 0 {name=Mplate_refp W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 420 0 0 {name=l9027 sig_type=std_logic lab=plate_ref_series}
+C {devices/lab_pin.sym} 2180 450 0 0 {name=l9028 sig_type=std_logic lab=ph1b}
+C {devices/lab_pin.sym} 2220 480 0 0 {name=l9029 sig_type=std_logic lab=plate}
+C {devices/lab_pin.sym} 2220 450 2 0 {name=l9030 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 570 0 0 {name=Mplate_ref_enablep W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 540 0 0 {name=l9031 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2180 570 0 0 {name=l9032 sig_type=std_logic lab=precharge}
+C {devices/lab_pin.sym} 2220 600 0 0 {name=l9033 sig_type=std_logic lab=plate_ref_series}
+C {devices/lab_pin.sym} 2220 570 2 0 {name=l9034 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -60 0 0 {name=Mreftail2 W=4 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -90 0 0 {name=l9035 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 -60 0 0 {name=l9036 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l9037 sig_type=std_logic lab=tail_ref}
+C {devices/lab_pin.sym} 2420 -60 2 0 {name=l9038 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 60 0 0 {name=Mrefp2 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l9039 sig_type=std_logic lab=tail_ref}
+C {devices/lab_pin.sym} 2380 60 0 0 {name=l9040 sig_type=std_logic lab=vg_ref}
+C {devices/lab_pin.sym} 2420 90 0 0 {name=l9041 sig_type=std_logic lab=ref_drain_p}
+C {devices/lab_pin.sym} 2420 60 2 0 {name=l9042 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 60 0 0 {name=Mrefn2 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2620 30 0 0 {name=l9043 sig_type=std_logic lab=tail_ref}
+C {devices/lab_pin.sym} 2580 60 0 0 {name=l9044 sig_type=std_logic lab=vg_ref}
+C {devices/lab_pin.sym} 2620 90 0 0 {name=l9045 sig_type=std_logic lab=ref_drain_n}
+C {devices/lab_pin.sym} 2620 60 2 0 {name=l9046 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 180 0 0 {name=Mrefloadp2 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 150 0 0 {name=l9047 sig_type=std_logic lab=ref_drain_p}
+C {devices/lab_pin.sym} 2380 180 0 0 {name=l9048 sig_type=std_logic lab=ref_drain_p}
+C {devices/lab_pin.sym} 2420 210 0 0 {name=l9049 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 180 2 0 {name=l9050 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 180 0 0 {name=Mrefloadn2 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2620 150 0 0 {name=l9051 sig_type=std_logic lab=ref_drain_n}
+C {devices/lab_pin.sym} 2580 180 0 0 {name=l9052 sig_type=std_logic lab=ref_drain_n}
+C {devices/lab_pin.sym} 2620 210 0 0 {name=l9053 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 180 2 0 {name=l9054 sig_type=std_logic lab=vss}
+T {second replica half: two input devices a side halve the replica's share of the output common-mode spread} 2400 -160 0 0 0.3 0.3 {}
+T {C3 doubled to six units a side, so the output common mode settles within amplify} 1900 340 0 0 0.3 0.3 {}
+T {pfets make the plate switches transmission gates: an nfet alone barely passes vcm at ss_cold} 2200 340 0 0 0.3 0.3 {}

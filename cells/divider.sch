@@ -13,11 +13,11 @@ C {devices/opin.sym} -300 -500 0 0 {name=p6 lab=xn}
 C {devices/ipin.sym} -300 -460 0 0 {name=p7 lab=ph2}
 C {devices/ipin.sym} -300 -420 0 0 {name=p8 lab=short_inputs}
 T {Units in row order, R1 to R35:} 0 -750 0 0 0.3 0.3 {}
-T {D a B A B A b A B b A B a B A b A D B a B A b A B a A B a B A B A b D} 0 -720 0 0 0.3 0.3 {}
-T {A and a are the 11 and 5 units of the inp side} 0 -690 0 0 0.3 0.3 {}
+T {D a B D B A b A B b A B a B A b A D B a B A b A B a A B a B A D A b D} 0 -720 0 0 0.3 0.3 {}
+T {A and a are the 10 and 5 units of the inp side} 0 -690 0 0 0.3 0.3 {}
 T {B and b are those of the inn side, D are dummies} 0 -660 0 0 0.3 0.3 {}
-T {every group is centred on R18} 0 -630 0 0 0.3 0.3 {}
-T {10 kohm units, 0.69 x 20.2 um, r = 5/16} 0 -600 0 0 0.3 0.3 {}
+T {every group but A and B is centred on R18; each of those is 1.4 units off, in opposite directions} 0 -630 0 0 0.3 0.3 {}
+T {10 kohm units, 0.69 x 20.2 um, r = 5/15 for vg = vcm / 3} 0 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 -400 0 0 {name=R1
 L=20.2
 model=res_high_po_0p69
@@ -47,8 +47,8 @@ L=20.2
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 240 -270 0 0 {name=l18 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 240 -210 0 0 {name=l19 sig_type=std_logic lab=pu1}
+C {devices/lab_pin.sym} 240 -270 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 -210 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -240 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 320 -400 0 0 {name=R5
 L=20.2
@@ -63,7 +63,7 @@ L=20.2
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 400 -270 0 0 {name=l24 sig_type=std_logic lab=pu1}
+C {devices/lab_pin.sym} 400 -270 0 0 {name=l24 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 400 -210 0 0 {name=l25 sig_type=std_logic lab=pu2}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 480 -400 0 0 {name=R7
@@ -256,7 +256,7 @@ model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2320 -270 0 0 {name=l96 sig_type=std_logic lab=nu9}
-C {devices/lab_pin.sym} 2320 -210 0 0 {name=l97 sig_type=std_logic lab=nu10}
+C {devices/lab_pin.sym} 2320 -210 0 0 {name=l97 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 2300 -240 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2400 -400 0 0 {name=R31
 L=20.2
@@ -271,8 +271,8 @@ L=20.2
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2480 -270 0 0 {name=l102 sig_type=std_logic lab=nu10}
-C {devices/lab_pin.sym} 2480 -210 0 0 {name=l103 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 2480 -270 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2480 -210 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2460 -240 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2560 -400 0 0 {name=R33
 L=20.2

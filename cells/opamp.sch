@@ -452,11 +452,11 @@ C {devices/lab_pin.sym} 1320 -280 0 0 {name=l918 sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 1360 -310 0 0 {name=l919 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1360 -280 0 0 {name=l920 sig_type=std_logic lab=vdd}
 T {loads set their own output CM} 0 -240 0 0 0.4 0.4 {}
-T {W/L of 32 at 4 uA keeps the load VGS low, for pair VSD at ff_hot} 0 -210 0 0 0.3 0.3 {}
+T {W/L of 48 at 4 units keeps the load VGS low, for pair VSD at fs_hot} 0 -210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=MLP
 L=2
-W=64
-nf=16
+W=96
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -473,8 +473,8 @@ C {devices/lab_pin.sym} 20 -90 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -120 0 0 {name=MLN
 L=2
-W=64
-nf=16
+W=96
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 180 -120 0 0 {name=l58 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 220 -90 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -120 0 0 {name=RCP
-L=1500
+L=750
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -498,15 +498,15 @@ C {devices/lab_pin.sym} 400 -150 0 0 {name=l61 sig_type=std_logic lab=firstp}
 C {devices/lab_pin.sym} 400 -90 0 0 {name=l62 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 -120 0 0 {name=RCN
-L=1500
+L=750
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 560 -150 0 0 {name=l64 sig_type=std_logic lab=firstn}
 C {devices/lab_pin.sym} 560 -90 0 0 {name=l65 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 540 -120 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {1.4 Mohm each, CM sense only} 0 -30 0 0 0.3 0.3 {}
-T {At 2.8 Mohm the load gates were still recovering from the phase change when each phase ended} 0 0 0 0 0.3 0.3 {}
+T {0.7 Mohm each, CM sense only} 0 -30 0 0 0.3 0.3 {}
+T {At 1.4 Mohm the output common mode still moved at the end of amplify at the slow corners} 0 0 0 0 0.3 0.3 {}
 T {output sources, six bias units a side} 1400 -860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -760 0 0 {name=MSP1
 L=3
@@ -724,14 +724,14 @@ C {devices/lab_pin.sym} 2220 -530 0 0 {name=l111 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2180 -560 0 0 {name=l112 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2220 -590 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 -560 0 0 {name=l114 sig_type=std_logic lab=vdd}
-T {cascoded common source, 106/64 of the load} 1400 -360 0 0 0.4 0.4 {}
-T {Sized to balance the six sources with cmfb near pbias at the 0.15 V reset level, where the cascode is closed. Each 1% of imbalance moves a held-reset virtual ground by about 3 mV.} 1400 -330 0 0 0.3 0.3 {}
-T {The cascode gates sit on the tail, which tracks the pair VSG and so leaves 0.18 to 0.28 V on the lower device in amplify.} 1400 -300 0 0 0.3 0.3 {}
-T {In reset the output is at 0.15 V and the cascode simply closes.} 1400 -270 0 0 0.3 0.3 {}
+T {cascoded common source, 159/96 of the load} 1400 -360 0 0 0.4 0.4 {}
+T {Sized to balance the six sources with cmfb near pbias at the 0.2 V reset level. Each 1% of imbalance moves a held-reset virtual ground by about 3 mV.} 1400 -330 0 0 0.3 0.3 {}
+T {The cascode gates sit on ncasc, an nfet diode of their own, so the lower device keeps 0.15 to 0.18 V in amplify at every corner (on the tail it kept 68 mV at fs_hot).} 1400 -300 0 0 0.3 0.3 {}
+T {ncasc feeds no current-setting gate, because the cascodes move about 70 fC at each phase edge.} 1400 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -220 0 0 {name=MNP
 L=2
-W=106
-nf=26
+W=159
+nf=39
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -748,8 +748,8 @@ C {devices/lab_pin.sym} 1420 -190 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -220 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -220 0 0 {name=MNN
 L=2
-W=106
-nf=26
+W=159
+nf=39
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -766,8 +766,8 @@ C {devices/lab_pin.sym} 1620 -190 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -220 0 0 {name=l122 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -220 0 0 {name=MCP
 L=1
-W=40
-nf=8
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -779,13 +779,13 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -250 0 0 {name=l145 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1780 -220 0 0 {name=l146 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1780 -220 0 0 {name=l146 sig_type=std_logic lab=ncasc}
 C {devices/lab_pin.sym} 1820 -190 0 0 {name=l147 sig_type=std_logic lab=cascp}
 C {devices/lab_pin.sym} 1820 -220 0 0 {name=l148 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -220 0 0 {name=MCN
 L=1
-W=40
-nf=8
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -797,12 +797,12 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 -250 0 0 {name=l149 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1980 -220 0 0 {name=l150 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1980 -220 0 0 {name=l150 sig_type=std_logic lab=ncasc}
 C {devices/lab_pin.sym} 2020 -190 0 0 {name=l151 sig_type=std_logic lab=cascn}
 C {devices/lab_pin.sym} 2020 -220 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {Miller compensation} 0 120 0 0 0.4 0.4 {}
-T {Rz about 2.6/gm2, a LHP zero in both phases; Cc of 25 um with the eight-unit tail sets the amplify noise band} 0 150 0 0 0.3 0.3 {}
-T {Cx joins in reset through a switch at the output, which sits at 0.15 V. A larger Cx, or one on the first-stage output, loads the common-mode loop in reset.} 0 175 0 0 0.3 0.3 {}
+T {Rz about 2.6/gm2, a LHP zero in both phases; Cc of 31.5 um sets the amplify noise band, as far as settling at ss_cold allows} 0 150 0 0 0.3 0.3 {}
+T {Cx (40 um) joins in reset through a switch at the output, which sits at 0.2 V, and narrows the reset noise band.} 0 175 0 0 0.3 0.3 {}
 T {Cx floats in amplify and adds no load} 0 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 280 0 0 {name=RZP
 L=40
@@ -812,10 +812,10 @@ mult=1}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l123 sig_type=std_logic lab=firstp}
 C {devices/lab_pin.sym} 0 310 0 0 {name=l124 sig_type=std_logic lab=millerp}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 280 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 280 0 0 {name=CCP model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 250 0 0 {name=l126 sig_type=std_logic lab=millerp}
 C {devices/lab_pin.sym} 160 310 0 0 {name=l127 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 280 0 0 {name=CXP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 280 0 0 {name=CXP model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l128 sig_type=std_logic lab=millerp}
 C {devices/lab_pin.sym} 320 310 0 0 {name=l129 sig_type=std_logic lab=switchp}
 C {sky130_fd_pr/nfet_01v8.sym} 480 280 0 0 {name=MWP
@@ -844,10 +844,10 @@ mult=1}
 C {devices/lab_pin.sym} 700 250 0 0 {name=l134 sig_type=std_logic lab=firstn}
 C {devices/lab_pin.sym} 700 310 0 0 {name=l135 sig_type=std_logic lab=millern}
 C {devices/lab_pin.sym} 680 280 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 280 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 280 0 0 {name=CCN model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 250 0 0 {name=l137 sig_type=std_logic lab=millern}
 C {devices/lab_pin.sym} 860 310 0 0 {name=l138 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 280 0 0 {name=CXN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 280 0 0 {name=CXN model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l139 sig_type=std_logic lab=millern}
 C {devices/lab_pin.sym} 1020 310 0 0 {name=l140 sig_type=std_logic lab=switchn}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 280 0 0 {name=MWN
@@ -868,3 +868,59 @@ C {devices/lab_pin.sym} 1200 250 0 0 {name=l141 sig_type=std_logic lab=switchn}
 C {devices/lab_pin.sym} 1160 280 0 0 {name=l142 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 1200 310 0 0 {name=l143 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1200 280 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {cascode bias, a quarter unit into an nfet diode} 2500 -360 0 0 0.4 0.4 {}
+T {long pfet for a quarter of the bias unit; the MOS capacitor holds ncasc against the cascodes' kicks} 2500 -330 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -220 0 0 {name=MCB
+L=12
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 -250 0 0 {name=l9001 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2480 -220 0 0 {name=l9002 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2520 -190 0 0 {name=l9003 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 2520 -220 0 0 {name=l9004 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -220 0 0 {name=MCD
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -250 0 0 {name=l9005 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 2680 -220 0 0 {name=l9006 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 2720 -190 0 0 {name=l9007 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2720 -220 0 0 {name=l9008 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -220 0 0 {name=MCC
+L=10
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -250 0 0 {name=l9009 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2880 -220 0 0 {name=l9010 sig_type=std_logic lab=ncasc}
+C {devices/lab_pin.sym} 2920 -190 0 0 {name=l9011 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 -220 0 0 {name=l9012 sig_type=std_logic lab=vss}

@@ -6,9 +6,9 @@
 xbias vdd vss pbias nbias bias
 xclockgen vdd vss clk hold_reset hold_amplify ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b clockgen
 xdivider vdd vss inp inn xp xn ph2 short_inputs divider
-xcore vdd vss vgp vgn outp outn outp outn xp xn tail cmfb pbias vg_ref plate_preset
+xcore vdd vss vgp vgn outp outn outp outn xp xn tail cmfb pbias vg_ref vcm
 + precharge ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b core
-xvgref vss vcm vg_ref plate_preset vgref
+xvgref vss vcm vg_ref vgref
 xmux vdd vss outp outn vgp vgn atest mux_en mux_sel0 mux_sel1 ph1e mux
 
 * Estimated wire loads outside the core

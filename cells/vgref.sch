@@ -7,8 +7,7 @@ E {}
 C {devices/iopin.sym} -500 0 0 0 {name=p1 lab=vss}
 C {devices/ipin.sym} -500 30 0 0 {name=p2 lab=vcm}
 C {devices/opin.sym} -500 60 0 0 {name=p3 lab=vg_ref}
-C {devices/opin.sym} -500 90 0 0 {name=p4 lab=plate_preset}
-T {reference divider, vg_ref = vcm / 4, plate_preset = vcm / 3} -330 -160 0 0 0.3 0.3 {}
+T {reference divider, vg_ref = vcm / 3} -330 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -250 0 0 0 {name=Rref1 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -250 -30 0 0 {name=l18 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -250 30 0 0 {name=l19 sig_type=std_logic lab=ref11}
@@ -39,14 +38,14 @@ C {devices/lab_pin.sym} -330 30 0 0 {name=l37 sig_type=std_logic lab=ref5}
 C {devices/lab_pin.sym} -350 0 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} -330 100 0 0 {name=Rref8 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -330 70 0 0 {name=l39 sig_type=std_logic lab=ref5}
-C {devices/lab_pin.sym} -330 130 0 0 {name=l40 sig_type=std_logic lab=plate_preset}
+C {devices/lab_pin.sym} -330 130 0 0 {name=l40 sig_type=std_logic lab=vg_ref}
 C {devices/lab_pin.sym} -350 100 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} -330 200 0 0 {name=Rref9 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -330 170 0 0 {name=l42 sig_type=std_logic lab=plate_preset}
-C {devices/lab_pin.sym} -330 230 0 0 {name=l43 sig_type=std_logic lab=vg_ref}
+C {devices/lab_pin.sym} -330 170 0 0 {name=l42 sig_type=std_logic lab=vg_ref}
+C {devices/lab_pin.sym} -330 230 0 0 {name=l43 sig_type=std_logic lab=ref3}
 C {devices/lab_pin.sym} -350 200 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} -330 300 0 0 {name=Rref10 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -330 270 0 0 {name=l45 sig_type=std_logic lab=vg_ref}
+C {devices/lab_pin.sym} -330 270 0 0 {name=l45 sig_type=std_logic lab=ref3}
 C {devices/lab_pin.sym} -330 330 0 0 {name=l46 sig_type=std_logic lab=ref2}
 C {devices/lab_pin.sym} -350 300 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} -330 400 0 0 {name=Rref11 L=338.2 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -58,4 +57,4 @@ C {devices/lab_pin.sym} -330 470 0 0 {name=l51 sig_type=std_logic lab=ref1}
 C {devices/lab_pin.sym} -330 530 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -350 500 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {12 units of 167 kohm, 0.3 uA from vcm} -330 620 0 0 0.3 0.3 {}
-T {no bypass capacitor: the C4 plate draws 0.1 pC a period, which would shift a bypassed vg_ref by 7 mV} -330 650 0 0 0.3 0.3 {}
+T {vg_ref drives only the replica gates, so it carries no switched load} -330 650 0 0 0.3 0.3 {}

@@ -74,9 +74,9 @@ xs1n footn ph2 0 0 sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=1 ad=8.7 as=8.7 pd
 * core under test
 xsampler 0 vgp vgn outp outn xp xn ph1 ph1e ph2 sampler
 xopamp vdd 0 vgp vgn outp outn tail cmfb pbias ph1 ph1b opamp
-xvgref 0 vcm vg_ref plate_preset vgref
+xvgref 0 vcm vg_ref vgref
 xcmfb vdd_cmfb 0 tail cmfb outp outn pbias vg_ref precharge ph1 ph1b ph2 ph2b q1 q1b q2 q2b
-+ plate_preset cmfb
++ vcm cmfb
 
 * 2 pF load a side
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1

@@ -18,7 +18,7 @@ vshort short_inputs 0 pwl(0 0 6.5u 0 6.502u {vdd})
 xdut vdd 0 inp inn xp xn ph2 short_inputs divider
 
 * C1, 1.5 pF a side, to the virtual ground
-vvg vg 0 0.15
+vvg vg 0 0.2
 xc1p xp vg sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 MF=1 m=1
 xc1n xn vg sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 MF=1 m=1
 

@@ -10,7 +10,7 @@ opamp block testbench: loop gain in amplify and reset, common-mode gain, supply 
 .param cf = 0.75p
 .param cin = 3p
 .param tau = 10m
-.param vref = {(0.15 - 0.2*0.6)/0.8}
+.param vref = {(0.2 - 0.2*0.6)/0.8}
 
 * supplies and bias
 vsupply vdd 0 {vdd}
@@ -57,7 +57,7 @@ bcma cma 0 v = v(pbias) + 10*((v(oap) + v(oan))/2 - 0.6)
 lcma cma cmfb_amplify 1e6
 ccma cmfb_amplify cmac 1
 vcma cmac 0 dc 0 ac 0
-bcmr cmr 0 v = v(pbias) + 10*((v(orp) + v(orn))/2 - 0.15)
+bcmr cmr 0 v = v(pbias) + 10*((v(orp) + v(orn))/2 - 0.2)
 lcmr cmr cmfb_reset 1e6
 ccmr cmfb_reset 0 1
 

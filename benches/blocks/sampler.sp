@@ -1,7 +1,7 @@
 * sampler block bench: charge transfer and switch injection, ideal opamp fixture
 
 .param tper=5u
-.param ratio={5/16}
+.param ratio={1/3}
 .param vcmin=0.6
 
 vdd vdd 0 {vdd}
@@ -17,8 +17,8 @@ vdiff diff 0 pwl(0 0.25 5.01u 0.25 5.02u -0.25 10.01u -0.25 10.02u 0.25)
 bxp xp 0 v = (vcmin + 0.5 * v(diff)) * (1 - (1 - ratio) * v(divide))
 bxn xn 0 v = (vcmin - 0.5 * v(diff)) * (1 - (1 - ratio) * v(divide))
 
-* ideal single-ended amplifiers around 0.15 V: 1 mS, gain 1e5, 80 MHz with the load
-vref vref 0 0.15
+* ideal single-ended amplifiers around 0.2 V: 1 mS, gain 1e5, 80 MHz with the load
+vref vref 0 0.2
 gampp outp vref vgp vref 1m
 rampp outp vref 100Meg
 gampn outn vref vgn vref 1m
