@@ -456,7 +456,7 @@ T {W/L of 48 at 4 units keeps the load VGS low, for pair VSD at fs_hot} 0 -210 0
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=MLP
 L=2
 W=96
-nf=24
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -474,7 +474,7 @@ C {devices/lab_pin.sym} 20 -120 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -120 0 0 {name=MLN
 L=2
 W=96
-nf=24
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -731,7 +731,7 @@ T {ncasc feeds no current-setting gate, because the cascodes move about 70 fC at
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -220 0 0 {name=MNP
 L=2
 W=159
-nf=39
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -749,7 +749,7 @@ C {devices/lab_pin.sym} 1420 -220 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -220 0 0 {name=MNN
 L=2
 W=159
-nf=39
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -767,7 +767,7 @@ C {devices/lab_pin.sym} 1620 -220 0 0 {name=l122 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -220 0 0 {name=MCP
 L=1
 W=60
-nf=12
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -785,7 +785,7 @@ C {devices/lab_pin.sym} 1820 -220 0 0 {name=l148 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -220 0 0 {name=MCN
 L=1
 W=60
-nf=12
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
