@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 980 -100 0 0 {name=l31 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l33 sig_type=std_logic lab=vss}
 T {clears kick once the loop runs} 1060 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=C2 model=cap_mim_m3_1 W=44.5 L=44.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -330 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 -270 0 0 {name=l91 sig_type=std_logic lab=pbias}
 T {pbias bypass to vdd, 2 pF} 1360 -310 0 0 0.3 0.3 {}
