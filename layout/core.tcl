@@ -5,7 +5,7 @@ namespace eval core {
     # Outline (um): sections in the middle, a routing channel on each side
     variable channel 9.0
     variable section_width 188.0
-    variable opamp_height 131.37
+    variable opamp_height 149.6
     variable sampler_height 118.0
     variable cmfb_width 140.54
     variable cmfb_height 54.56
@@ -105,14 +105,17 @@ namespace eval opamp {
     variable devices {
         pair   {pfet_01v8_lvt    {w 5 l 1 nf 1}}
         source {pfet_01v8_lvt    {w 4 l 3 nf 1}}
-        stage  {nfet_01v8_lvt    {w 4.08 l 2 nf 26}}
-        casc   {nfet_01v8_lvt    {w 5 l 1 nf 8}}
-        load   {nfet_01v8_lvt    {w 4 l 2 nf 16}}
+        stage  {nfet_01v8_lvt    {w 6.115 l 2 nf 26}}
+        casc   {nfet_01v8_lvt    {w 7.5 l 1 nf 8}}
+        load   {nfet_01v8_lvt    {w 6 l 2 nf 16}}
         switch {nfet_01v8        {w 2 l 0.15 nf 1}}
-        sense  {res_high_po_0p35 {w 0.35 l 100 nx 30}}
+        sense  {res_high_po_0p35 {w 0.35 l 50 nx 30}}
         null   {res_high_po_0p69 {w 0.69 l 40 nx 2}}
-        miller {cap_mim_m3_1     {w 25 l 25}}
-        reset  {cap_mim_m3_1     {w 30 l 30}}
+        miller {cap_mim_m3_1     {w 31.5 l 31.5}}
+        reset  {cap_mim_m3_1     {w 40 l 40}}
+        bias_source {pfet_01v8_lvt {w 4 l 12 nf 1}}
+        bias_diode  {nfet_01v8     {w 1 l 4 nf 1}}
+        bias_cap    {nfet_01v8     {w 10 l 10 nf 1}}
     }
     # Generated fets with gate contacts on one side: diffusion shift, gate pad and ring offsets
     variable offsets {p {shift 0.18 pad 0.32 ring 0.655} n {shift 0.155 pad 0.275 ring 0.63}}
@@ -131,6 +134,7 @@ namespace eval opamp {
         S2 {tail firstn firstp vdd}
         G3 {pbias cmfb}
         S3 {tail vdd outp|outn}
+        B4 {vss ncasc}
         S4 {vss cascp|cascn outp|outn}
         S5 {firstp|firstn vss outp|outn switchp|switchn}
         G5 {loadgate ph1}
@@ -138,11 +142,13 @@ namespace eval opamp {
     }
 
     # Left half: risers and the reset switch, *_dx from the axis and *_x from the edge
-    variable stage_dx 2.4
+    variable stage_dx 23.0
+    variable head_dx 2.4
     variable tail_dx 13.0
     variable first_dx 14.5
+    variable pbias_dx 17.0
     variable vss_dx 28.0
-    variable vdd_dx 20.0
+    variable vdd_dx 10.0
     variable edge_x 3.5
     variable ph1_x 1.0
     variable switch_x 20.0
@@ -216,6 +222,9 @@ proc opamp::generate {type} {
         lappend parameters topc 1 botc 0 viagl 100 viagr 100
     } elseif {[string match res* $model]} {
         lappend parameters guard 0
+    } else {
+        # The generator stops a plate at 30 um, but the rules allow up to 40 um.
+        lappend parameters wmax 40 lmax 40
     }
     set before [cellname list children opamp]
     box values 0 0 0 0
@@ -390,6 +399,44 @@ proc opamp::head_via {x y k} {
     rect via1 [- $x 0.13] [- $s 0.13] [+ $x 0.13] [+ $s 0.13]
 }
 
+# Tie strip k of a single-finger device to its ring column on one side
+proc opamp::tie {g k side} {
+    dict with g {}
+    rect metal1 [lindex $strips $k] [- $cy 0.3] [expr {$cx + $side * $ring_x}] [+ $cy 0.3]
+}
+
+# Cascode bias on the axis: source MCB, MOS capacitor MCC and diode MCD side by side over the
+# ncasc track. Returns the height of the source's gate pad, which pbias reaches from below.
+proc opamp::draw_bias {y} {
+    variable X
+    set cap [fet bias_cap $X $y -1]
+    set source_x [expr {$X - [dict get $cap ring_x] - [dict get [fet bias_source 0 0 1] ring_x] - 1.5}]
+    set diode_x [expr {$X + [dict get $cap ring_x] + [dict get [fet bias_diode 0 0 1] ring_x] + 1.0}]
+
+    place bias_source MCB $source_x $y
+    set g [fet bias_source $source_x $y 1]
+    set gate_pad [dict get $g pad]
+    drop [lindex [dict get $g strips] 0] [dict get $g edge] S3 vdd
+    drop [lindex [dict get $g strips] 1] [dict get $g edge] B4 ncasc
+    ring_columns $g S3 vdd
+
+    place bias_cap MCC $X $y v
+    drop $X [dict get $cap pad] B4 ncasc
+    foreach k {0 1} side {-1 1} {tie $cap $k $side}
+    ring_columns $cap B4 vss
+
+    # diode: drain strip joined to the gate pad on met1
+    place bias_diode MCD $diode_x $y v
+    set g [fet bias_diode $diode_x $y -1]
+    dict with g {}
+    drop $diode_x $pad B4 ncasc
+    rect metal1 [- [lindex $strips 0] 0.115] [- $pad 0.115] $diode_x $y
+    tie $g 1 1
+    ring_columns $g B4 vss
+
+    return $gate_pad
+}
+
 # Capacitors of one half side by side: the reset capacitor outside, the Miller capacitor
 # inside. The bottom-plate strips face away from the gap between them, so the top plates join
 # across it. A generated unit of size s spans s + 1.86 by s + 0.4 on metal3, and its top plate
@@ -400,7 +447,7 @@ proc opamp::draw_capacitors {side base} {
     set m [param miller w]
     set half [+ [/ $s 2.0] 0.93]
     set xa [expr {$cap_x0 + $half}]
-    set xb [expr {$xa + 2 * $half + $cap_gap}]
+    set xb [expr {$xa + $half + $cap_gap + $m / 2.0 + 0.93}]
     set y_reset [expr {$base + $s / 2.0 + 0.2}]
     set ym [expr {$base + $m / 2.0 + 0.2}]
     if {$side > 0} {
@@ -447,6 +494,10 @@ proc draw_opamp {} {
         set outer [dict get [fet source 0 0 1] outer]
         set y3 [expr {$top + $margin + $outer}]
         set top [group S3 [expr {$y3 + $outer + $margin}] 1]
+        set top [group B4 [+ $top $pitch] 1]
+        set outer [dict get [fet bias_cap 0 0 1] outer]
+        set y_bias [expr {$top + $margin + $outer}]
+        set top [+ $y_bias $outer]
         set outer [dict get [fet casc 0 0 1] outer]
         # the gap under the second stage holds its gate landings
         set y4 [expr {$top + 1.8 + $outer}]
@@ -468,6 +519,8 @@ proc draw_opamp {} {
         # --- devices --------------------------------------------------------------------------
         draw_pair $y1 $y2
         draw_sources $y3
+        set pad [draw_bias $y_bias]
+        riser pbias [- $X $pbias_dx] [list track G3 land $pad]
 
         foreach side {1 -1} tag {P N} net {p n} {
             set ring_stage [+ [dict get [fet stage 0 0 1] ring_x] 0.085]
@@ -483,14 +536,13 @@ proc draw_opamp {} {
             set sw [expr {$side > 0 ? [list outp switchp] : [list switchn outn]}]
             set gw [fingers switch MW$tag $xw $y5 1 {*}$sw S5 vss]
 
-            # Second-stage gate on the first-stage riser, cascode gate on tail, loads on loadgate
+            # Second-stage gate on the first-stage riser, cascode gate on ncasc, loads on loadgate
             set x_first [nearest [dict get $gs gates] [expr {$X - $side * $stage_dx}]]
             set land_stage [expr {$y4 - [dict get $gs outer] - 0.6}]
             vwire metal1 $x_first [dict get $gs pad] $land_stage $stub
-            set x_casc [lindex [dict get $gc gates] 4]
-            set land_casc [expr {$y4 - [dict get $gc outer] - 0.6}]
-            vwire metal1 $x_casc [dict get $gc pad] $land_casc $stub
-            riser tail $x_casc [list track S3 land $land_casc]
+            set x_casc [lindex [dict get $gc gates] [expr {$side > 0 ? 4 : 3}]]
+            drop $x_casc [dict get $gc pad] B4 ncasc
+            tap B4 vss [expr {$x_casc - $side * 1.0}]
             drop [nearest [dict get $gl gates] $X] [dict get $gl pad] G5 loadgate
             drop [lindex [dict get $gw gates] 0] [dict get $gw pad] G5 ph1
             dict set first $net [list $x_first $land_stage]
@@ -505,7 +557,7 @@ proc draw_opamp {} {
             set x [expr {$X - $side * $tail_dx}]
             riser tail $x {track S1 track S2 track S3}
             riser first$net [expr {$X - $side * $first_dx}] {track S1 track S2}
-            riser vss [expr {$X - $side * $vss_dx}] {land 0.7 track S4 track S5}
+            riser vss [expr {$X - $side * $vss_dx}] {land 0.7 track B4 track S4 track S5}
             riser vdd [expr {$X - $side * $vdd_dx}] [list track S3 end [+ $y_top 1.6]]
             set xe [expr {$side > 0 ? $edge_x : [mirror $edge_x]}]
             riser out$net $xe {track S3 track S4 track S5}
@@ -519,9 +571,12 @@ proc draw_opamp {} {
             set x_res [expr {$X - $side * ([param null w] + 0.48) / 2.0}]
             set x_stack [expr {$X - $side * $stack_dx}]
 
-            # first-stage output: pair, second-stage gate, load, sense resistor, nulling resistor
-            hwire metal1 $y_head $x_first $x_res 0.32
-            riser first$net $x_first [list track S2 land $land_stage track S5 track T6 land $y_head]
+            # first-stage output: pair, second-stage gate, load and sense resistor, then up the
+            # middle to the nulling resistor
+            set x_head [expr {$X - $side * $head_dx}]
+            hwire metal1 $y_head $x_head $x_res 0.32
+            riser first$net $x_first [list track S2 land $land_stage track S5 track T6]
+            riser first$net $x_head [list track T6 land $y_head]
 
             # Miller node: nulling resistor to the capacitors' top plates, entered from below
             hwire metal1 $y_miller $x_stack $x_res 0.32
@@ -554,10 +609,26 @@ proc draw_opamp {} {
 
         # --- tracks -----------------------------------------------------------------------------
         dict for {key xs} $taps {
+            if {$key eq "B4,ncasc"} continue
             lassign [split $key ,] group net
             set y [ty $group $net]
             hwire metal2 $y [max 0 [- [min {*}$xs] 0.3]] [min $W [+ [max {*}$xs] 0.3]]
         }
+
+        # ncasc passes under each first-stage riser on met1, below a vss bridge
+        set y [ty B4 ncasc]
+        set xs [dict get $taps B4,ncasc]
+        set ends [list [- [min {*}$xs] 0.3]]
+        foreach net {p n} {
+            set x [lindex [dict get $first $net] 0]
+            lappend ends [- $x 1.0] [+ $x 1.0]
+            via 1 [- $x 1.0] $y
+            via 1 [+ $x 1.0] $y
+            hwire metal1 $y [- $x 1.0] [+ $x 1.0]
+            rect metal2 [- $x 0.5] [- [ty B4 vss] 0.2] [+ $x 0.5] [+ $y 0.5]
+        }
+        lappend ends [+ [max {*}$xs] 0.3]
+        foreach {x0 x1} $ends {hwire metal2 $y $x0 $x1}
 
         pin outp metal2 0 [- [ty S3 outp] 0.2] 1.0 [+ [ty S3 outp] 0.2]
         foreach {group net} {S3 outn S3 tail G3 cmfb G3 pbias} {
@@ -569,8 +640,8 @@ proc draw_opamp {} {
         pin vdd metal3 0 [+ $y_top 1.5] $W $H
 
         # Inner nets whose names must stay fixed
-        foreach net {firstp firstn} x [list [- $X $stage_dx] [+ $X $stage_dx]] {
-            set y [ty S2 $net]
+        foreach {net group x} [list firstp S2 [- $X $head_dx] firstn S2 [+ $X $head_dx] ncasc B4 $X] {
+            set y [ty $group $net]
             rect metal2 [- $x 0.2] [- $y 0.2] [+ $x 0.2] [+ $y 0.2]
             label $net c metal2
         }
