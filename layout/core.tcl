@@ -7,7 +7,7 @@ namespace eval core {
     variable section_width 188.0
     variable opamp_height 131.37
     variable sampler_height 118.0
-    variable cmfb_width 140.54
+    variable cmfb_width 126.42
     variable cmfb_height 54.56
     variable bottom_band 5.5
     variable gap_band 7.0
@@ -23,8 +23,8 @@ namespace eval core {
 
     # Bottom pins of the cmfb (x from its left edge), carried down to the core's edge
     variable cmfb_pins {
-        ph1b 34.065 ph1 36.575 ph2 39.085 ph2b 41.595 plate_preset 44.105 precharge 46.615
-        q2 56.855 q2b 59.465 q1 62.075 q1b 64.685 vg_ref 98.8 pbias 104.24
+        ph1 19.785 ph1b 22.395 ph2 25.005 ph2b 27.515 vcm 30.025 precharge 32.535
+        q2 42.775 q2b 45.385 q1 47.995 q1b 50.605 vg_ref 96.4 pbias 107.28
     }
 
     # Phase pins of the sampler (x from its left edge) and their drops left of the cmfb
@@ -35,7 +35,7 @@ namespace eval core {
     variable opamp_sides {oap 34.44 oan 34.44 tail 32.84 cmfb 25.16 pbias 25.96}
 
     # Top pins of the cmfb (x from its left edge)
-    variable cmfb_top {outp 0.2 outn 140.34 tail 138.44 cmfb 134.84}
+    variable cmfb_top {outp 0.2 outn 126.22 tail 124.32 cmfb 120.72}
 
     # vgp and vgn: pins where the opamp meets the sampler (x), and the sampler's spines,
     # which the side pins leave in the gap between unit rows 1 and 2
@@ -43,7 +43,7 @@ namespace eval core {
     variable spine_x 11.8
     variable spine_y 66
 
-    variable ports {vdd vss vgp vgn oap oan outp outn xp xn tail cmfb pbias vg_ref plate_preset
+    variable ports {vdd vss vgp vgn oap oan outp outn xp xn tail cmfb pbias vg_ref vcm
         precharge ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b}
 }
 
@@ -854,7 +854,7 @@ namespace eval cmfb {
     variable row_y 6.2
     # Left end of the transistor row, which centres the row under the capacitor array, so that
     # the outp and outn tracks run equally far along it
-    variable row_x 30.5
+    variable row_x 11.0
     variable device_gap 0.4
     variable sd_clearance 0.9
     variable cap_clearance 1.6
@@ -867,30 +867,35 @@ namespace eval cmfb {
     variable cap_x0 2.8
     variable top_margin 1.4
 
-    # O-CMEC array, top row first: P a C3p unit, N a C3n unit, U a C4 unit, D a dummy. The right
-    # half mirrors the left; dummies fill the corners and ring the array.
+    # O-CMEC array, top row first: P a C3p unit, N a C3n unit, U a C4 unit, T the C4 trim unit,
+    # D a dummy and d a dummy of the trim unit's size. The right half mirrors the left; dummies
+    # fill the corners and ring the array.
     variable array_rows {
-        {D D D D D D D D D D D D}
-        {D D U U U P N U U U D D}
-        {D U U U U P N U U U U D}
-        {D D U U U P N U U U D D}
-        {D D D D D D D D D D D D}
+        {D D D D D D D D D D}
+        {D D U P P N N U D D}
+        {D U U P P N N U U D}
+        {D T U P P N N U d D}
+        {D D D D D D D D D D}
     }
     variable array_nets {P outp N outn U plate}
+    # Side of the trim unit, set again after extraction. It sits centred in a unit's place.
+    variable trim 3.4
     # Columns of the left half whose bottom plates go down to their tracks, and the column whose
     # top-plate strap goes down to the cmfb track
-    variable drop_columns {3 5}
+    variable drop_columns {2 3 4}
     variable cmfb_column 2
 
     # Transistors from left to right: name, model, W, L, mirrored, left strip, gate, right strip.
     # A strip on vdd or vss is tied to the device's own guard ring, a gate named like a strip is a diode.
     variable devices {
         Mclampp              nfet_01v8     1    0.15 0 vss            precharge   outp
-        Mplate_ref_enable    nfet_01v8_lvt 0.42 0.15 0 vg_ref         precharge_b series_ref
+        Mplate_ref_enable    nfet_01v8_lvt 0.42 0.15 0 vcm            precharge_b series_ref
+        Mplate_ref_enablep   pfet_01v8_lvt 1    0.35 0 vcm            precharge   series_ref
         Mplate_ref           nfet_01v8_lvt 0.42 0.15 0 series_ref     ph1         plate
+        Mplate_refp          pfet_01v8_lvt 1    0.35 0 series_ref     ph1b        plate
         Mplate_ground        nfet_01v8_lvt 0.42 0.15 0 plate          ph2         series_ground
         Mplate_ground_enable nfet_01v8_lvt 0.42 0.15 0 series_ground  precharge_b vss
-        Mplate_preset        nfet_01v8_lvt 0.42 0.15 0 plate          precharge   plate_preset
+        Mplate_preset        nfet_01v8_lvt 0.42 0.15 0 plate          precharge   vcm
         Mprecharge_invn      nfet_01v8     0.42 0.15 0 vss            precharge   precharge_b
         Mprecharge_invp      pfet_01v8     0.42 0.15 0 precharge_b    precharge   vdd
         Mprecharge_cmfbn     nfet_01v8_lvt 2    0.15 0 pbias          precharge   cmfb
@@ -909,40 +914,45 @@ namespace eval cmfb {
         Mlinkp               pfet_01v8_lvt 8    0.35 0 hold_bottom    precharge   tail
         Mrefloadp            nfet_01v8_lvt 10   2    0 vss            ref_drain_p ref_drain_p
         Mrefloadn            nfet_01v8_lvt 10   2    1 ref_drain_n    ref_drain_n vss
+        Mrefloadn2           nfet_01v8_lvt 10   2    0 vss            ref_drain_n ref_drain_n
+        Mrefloadp2           nfet_01v8_lvt 10   2    1 ref_drain_p    ref_drain_p vss
         Mrefp                pfet_01v8_lvt 5    1    0 ref_drain_p    vg_ref      tail_ref
         Mrefn                pfet_01v8_lvt 5    1    1 tail_ref       vg_ref      ref_drain_n
+        Mrefn2               pfet_01v8_lvt 5    1    0 ref_drain_n    vg_ref      tail_ref
+        Mrefp2               pfet_01v8_lvt 5    1    1 tail_ref       vg_ref      ref_drain_p
         Mreftail             pfet_01v8_lvt 4    3    0 tail_ref       pbias       vdd
+        Mreftail2            pfet_01v8_lvt 4    3    1 vdd            pbias       tail_ref
         Mclampn              nfet_01v8     1    0.15 0 outn           precharge   vss
     }
 
     # Track of each net, counted from the row outwards
     variable source_tracks {
-        outp 0 outn 0 series_ref 1 series_ground 1 plate_preset 1 precharge_b 1 ref_drain_p 1
-        plate 2 vg_ref 3 refresh_top 4 hold_bottom 4
+        outp 0 outn 0 series_ref 1 series_ground 1 precharge_b 1 ref_drain_p 1
+        plate 2 vcm 3 refresh_top 4 hold_bottom 4
         refresh_bottom 5 ref_drain_n 5 pbias 6 cmfb 7 tail 7 tail_ref 8
     }
     variable gate_tracks {
-        precharge 0 precharge_b 1 q1 2 ph1 2 vg_ref 2 q1b 3 ph2 3 pbias 3 q2 4 q2b 5
+        precharge 0 precharge_b 1 q1 2 ph1 2 ph1b 2 vg_ref 2 q1b 3 ph2 3 pbias 3 q2 4 q2b 5
     }
 
     # Bottom pins: name, devices whose centre it sits under, gate and source/drain track it lands on
     variable bottom_pins {
-        ph1b         Mplate_ref_enable    {}  {}
+        ph1b         Mplate_refp          ph1b {}
         ph1          Mplate_ref           ph1 {}
         ph2          Mplate_ground        ph2 {}
         ph2b         Mplate_ground_enable {}  {}
-        plate_preset Mplate_preset        {}  plate_preset
+        vcm          Mplate_preset        {}  vcm
         precharge    Mprecharge_invn      precharge {}
         q2           Mcharge_topn         q2  {}
         q2b          Mcharge_topp         q2b {}
         q1           Mshare_topn          q1  {}
         q1b          Mshare_topp          q1b {}
-        vg_ref       {Mrefp Mrefn}        vg_ref vg_ref
-        pbias        Mreftail             pbias pbias
+        vg_ref       {Mrefn Mrefn2}       vg_ref {}
+        pbias        {Mreftail Mreftail2} pbias pbias
     }
 
     variable ports {vdd vss tail cmfb outp outn pbias vg_ref precharge ph1 ph1b ph2 ph2b
-        q1 q1b q2 q2b plate_preset}
+        q1 q1b q2 q2b vcm}
 }
 
 
@@ -1102,7 +1112,7 @@ proc cmfb::middle {box axis} {
 proc cmfb::draw_capacitors {} {
     variable unit; variable big; variable array_gap; variable band_gap; variable cap_x0
     variable cap_clearance; variable top_margin; variable array_rows; variable array_nets
-    variable drop_columns; variable cmfb_column
+    variable drop_columns; variable cmfb_column; variable trim
 
     set band_y [expr {[source_y tail_ref] + $cap_clearance}]
 
@@ -1120,19 +1130,26 @@ proc cmfb::draw_capacitors {} {
         set x $array_x
         for {set column 0} {$column < $columns} {incr column} {
             set kind [lindex $array_rows end-$row $column]
-            if {$kind eq "D"} {
+            if {$kind in {D d}} {
                 set name Cdummy_${row}_$column
+            } elseif {$kind eq "T"} {
+                set name C4trim
             } else {
-                # names of the schematic: C3p, C3p2, C3p3 and C4u1 to C4u20
+                # names of the schematic: C3p, C3p2 to C3p6 and C4u1 to C4u8
                 dict incr serial $kind
                 set n [dict get $serial $kind]
                 set name [dict get {P C3p N C3n U C4u} $kind][expr {$kind ne "U" && $n == 1 ? "" : $n}]
             }
-            lassign [capacitor $name $unit $x $y [expr {$column < $columns / 2}]] bbox capm
+
+            # A smaller unit is centred in its place, so that the straps cross its plates
+            set size [expr {$kind in {T d} ? $trim : $unit}]
+            set inset [expr {($unit - $size) / 2.0}]
+            lassign [capacitor $name $size [+ $x $inset] [+ $y $inset] [expr {$column < $columns / 2}]] \
+                bbox capm
             set cells($row,$column) $bbox
             set plates($row,$column) $capm
-            set kinds($row,$column) $kind
-            set x [+ [lindex $bbox 2] $array_gap]
+            set kinds($row,$column) [string map {d D T U} $kind]
+            set x [+ [lindex $bbox 2] $inset $array_gap]
         }
         set y [+ [lindex $bbox 3] $array_gap]
     }
@@ -1206,7 +1223,7 @@ proc cmfb::draw_capacitors {} {
         tap source $net $x
     }
     foreach {net x} [list refresh_bottom [+ [lindex $refresh_capm 0] 8.0] \
-            hold_bottom [+ [lindex $hold_capm 0] 6.0]] {
+            hold_bottom [+ [lindex $hold_capm 0] 3.0]] {
         vwire metal3 $x [+ $band_y 0.5] [- [source_y $net] 0.2]
         via 2 $x [source_y $net]
         tap source $net $x
