@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 180 -120 0 0 {name=l58 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 220 -90 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -120 0 0 {name=RCP
-L=750
+L=1050
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -498,14 +498,14 @@ C {devices/lab_pin.sym} 400 -150 0 0 {name=l61 sig_type=std_logic lab=firstp}
 C {devices/lab_pin.sym} 400 -90 0 0 {name=l62 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 -120 0 0 {name=RCN
-L=750
+L=1050
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 560 -150 0 0 {name=l64 sig_type=std_logic lab=firstn}
 C {devices/lab_pin.sym} 560 -90 0 0 {name=l65 sig_type=std_logic lab=loadgate}
 C {devices/lab_pin.sym} 540 -120 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {0.7 Mohm each, CM sense only} 0 -30 0 0 0.3 0.3 {}
+T {1 Mohm each, CM sense only} 0 -30 0 0 0.3 0.3 {}
 T {At 1.4 Mohm the output common mode still moved at the end of amplify at the slow corners} 0 0 0 0 0.3 0.3 {}
 T {output sources, six bias units a side} 1400 -860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -760 0 0 {name=MSP1

@@ -109,7 +109,7 @@ namespace eval opamp {
         casc   {nfet_01v8_lvt    {w 7.5 l 1 nf 8}}
         load   {nfet_01v8_lvt    {w 6 l 2 nf 16}}
         switch {nfet_01v8        {w 2 l 0.15 nf 1}}
-        sense  {res_high_po_0p35 {w 0.35 l 50 nx 30}}
+        sense  {res_high_po_0p35 {w 0.35 l 70 nx 30}}
         null   {res_high_po_0p69 {w 0.69 l 40 nx 2}}
         miller {cap_mim_m3_1     {w 31.5 l 31.5}}
         reset  {cap_mim_m3_1     {w 40 l 40}}

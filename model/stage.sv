@@ -4,7 +4,7 @@
 module stage_model #(
   parameter real GAIN = 2.0,          // differential output over the sampled input difference
   parameter real TAU = 150e-9,        // amplify time constant, s
-  parameter real V_RESET = 0.15,      // outputs and virtual grounds in reset, V
+  parameter real V_RESET = 0.2,       // outputs and virtual grounds in reset, V
   parameter real VOCM = 0.6,          // output common mode in amplify, V
   parameter real OFFSET = 0.0,        // differential output at zero input, V
   parameter real SHORT_LEFT = 0.05,   // share of the input difference that short_inputs leaves

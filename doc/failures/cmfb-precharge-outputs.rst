@@ -6,3 +6,8 @@ With ``cmfb`` held at ``pbias`` the second stage has no common-mode control, so 
 Precharge now clamps both outputs to ``vss`` with nfet_01v8 switches, and parks the C4 plate at ``plate_preset`` (``vcm/3``, 0.2 V) instead of either phase level. The 0.15 V that the outputs are short of their reset level costs 2 C3 x 0.15 V, and raising the plate by 0.05 V above ``vg_ref`` returns C4 x 0.05 V, which is the same charge when C4 = 6 C3. The node then holds its normal reset charge when precharge ends, whichever phase it ends in.
 
 Seen in the cmfb block bench at tt with a scratch transistor-level opamp: the virtual ground started 0.17 V high after precharge. With the clamp and preset it starts within 3 mV of its settled value.
+
+Since the C4 plate takes its reset level from ``vcm`` (cmfb-vg-ref-dip.rst), precharge parks it
+there, at its reset level, and ``plate_preset`` is gone. A preset that matched the charge would
+need about 0.87 V, above ``vcm``. ``cmfb`` therefore starts 2 C3 x 0.2 V, about 30 mV, from its
+reset charge, which the refresh removes within a few periods of the precharge's end.
