@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 1250 580 0 0 {name=l912 sig_type=std_logic lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 550 0 0 {name=C4u6 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 520 0 0 {name=l909 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1150 580 0 0 {name=l910 sig_type=std_logic lab=plate}
-T {C3 = 6 units a side, C4 = 8 units of 4 um and a 3.4 um trim unit, plate switched between vcm and vss. C4 vcm = 2 C3 (0.6 V - vg) passes no shift at 8 units; the trim unit supplies the second stage's shift between the phases. One 4 um unit moves the output common mode by about 40 mV} 450 510 0 0 0.3 0.3 {}
+T {C3 = 6 units a side, C4 = 8 units of 4 um and a 2.95 um trim unit, plate switched between vcm and vss. C4 vcm = 2 C3 (0.6 V - vg) passes no shift at 8 units; the trim unit supplies the second stage's shift between the phases. One 4 um unit moves the output common mode by about 40 mV} 450 510 0 0 0.3 0.3 {}
 T {set again whenever the second stage changes} 450 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 450 0 0 {name=Mplate_ref W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l132 sig_type=std_logic lab=plate}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 1320 770 0 0 {name=l180 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1320 830 0 0 {name=l181 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 800 0 0 {name=l182 sig_type=std_logic lab=precharge}
 C {devices/lab_pin.sym} 1320 800 2 0 {name=l183 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 650 0 0 {name=C4trim model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 650 0 0 {name=C4trim model=cap_mim_m3_1 W=2.95 L=2.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 620 0 0 {name=l9013 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1150 680 0 0 {name=l9014 sig_type=std_logic lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 450 0 0 {name=C3p4 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}

@@ -938,19 +938,19 @@ namespace eval cmfb {
     variable cap_x0 2.8
     variable top_margin 1.4
 
-    # O-CMEC array, top row first: P a C3p unit, N a C3n unit, U a C4 unit, T the C4 trim unit,
-    # D a dummy and d a dummy of the trim unit's size. The right half mirrors the left; dummies
-    # fill the corners and ring the array.
+    # O-CMEC array, top row first: P a C3p unit, N a C3n unit, U a C4 unit, T the C4 trim unit
+    # and D a dummy. The right half mirrors the left, but for the trim unit, whose place on the
+    # right holds a full-size dummy; dummies fill the corners and ring the array.
     variable array_rows {
         {D D D D D D D D D D}
         {D D U P P N N U D D}
         {D U U P P N N U U D}
-        {D T U P P N N U d D}
+        {D T U P P N N U D D}
         {D D D D D D D D D D}
     }
     variable array_nets {P outp N outn U plate}
     # Side of the trim unit, set again after extraction. It sits centred in a unit's place.
-    variable trim 3.4
+    variable trim 2.95
     # Columns of the left half whose bottom plates go down to their tracks, and the column whose
     # top-plate strap goes down to the cmfb track
     variable drop_columns {2 3 4}
@@ -1201,7 +1201,7 @@ proc cmfb::draw_capacitors {} {
         set x $array_x
         for {set column 0} {$column < $columns} {incr column} {
             set kind [lindex $array_rows end-$row $column]
-            if {$kind in {D d}} {
+            if {$kind eq "D"} {
                 set name Cdummy_${row}_$column
             } elseif {$kind eq "T"} {
                 set name C4trim
@@ -1213,13 +1213,13 @@ proc cmfb::draw_capacitors {} {
             }
 
             # A smaller unit is centred in its place, so that the straps cross its plates
-            set size [expr {$kind in {T d} ? $trim : $unit}]
+            set size [expr {$kind eq "T" ? $trim : $unit}]
             set inset [expr {($unit - $size) / 2.0}]
             lassign [capacitor $name $size [+ $x $inset] [+ $y $inset] [expr {$column < $columns / 2}]] \
                 bbox capm
             set cells($row,$column) $bbox
             set plates($row,$column) $capm
-            set kinds($row,$column) [string map {d D T U} $kind]
+            set kinds($row,$column) [string map {T U} $kind]
             set x [+ [lindex $bbox 2] $inset $array_gap]
         }
         set y [+ [lindex $bbox 3] $array_gap]
