@@ -41,9 +41,9 @@ xh vdd 0 sigp sign vcmsrc clk 0 0 pre 0 0 0 0 outp outn atest inp inn harness
 .save v(outp) v(outn) v(inp) v(inn) v(clk) i(vsupply)
 
 .control
-* Steps of up to 10 ns. Against 2 ns steps the figures moved by 0.0002% of gain, 0.7 ns of
-* settling and 0.02 mV of common mode at tt on the extracted core, at under half the run time.
-tran 2n 90.2u 30u 10n
+* Steps of up to 20 ns. Against 10 ns steps the figures moved by 0.0002% of gain, 3 ns of
+* settling and 0.08 mV of common mode at tt on the extracted core, at about half the run time.
+tran 2n 90.2u 30u 20n
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat v(clk) v(outp) v(outn) v(inp) v(inn) i(vsupply)
