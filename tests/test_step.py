@@ -15,11 +15,17 @@ CASES = os.path.join(ROOT, "tests", "cases")
 DT = 2e-9
 
 
-def record(phases, gain=2.0, vdd=1.2, reset_current=20e-6, amplify_current=20e-6, sag=0.0):
-    """Waveforms of a stage: phases is a list of (vid, amplify length, tau, cm error, tail)."""
+def record(phases, gain=2.0, vdd=1.2, reset_current=20e-6, amplify_current=20e-6, sag=0.0,
+           reset_taus=None):
+    """Waveforms of a stage: phases is a list of (vid, amplify length, tau, cm error, tail).
+
+    reset_taus maps a phase's index to the time constant with which the output common mode
+    falls from the previous amplify level to 0.15 V in the reset before that phase.
+    """
     pieces = []
     t = 0.0
-    for vid, length, tau, cm_error, tail in phases:
+    previous_cm = 0.15
+    for index, (vid, length, tau, cm_error, tail) in enumerate(phases):
         for high, span in ((False, 2.5e-6), (True, length)):
             time = t + np.arange(int(round(span / DT))) * DT
             elapsed = time - t
@@ -35,6 +41,8 @@ def record(phases, gain=2.0, vdd=1.2, reset_current=20e-6, amplify_current=20e-6
             else:
                 vod = np.zeros_like(time)
                 vocm = np.full_like(time, 0.15)
+                if reset_taus and index in reset_taus:
+                    vocm = 0.15 + (previous_cm - 0.15) * np.exp(-elapsed / reset_taus[index])
                 current = np.full_like(time, -reset_current)
             clock = np.full_like(time, vdd if high else 0.0)
             clock[0] = 0.0 if high else vdd
@@ -42,6 +50,7 @@ def record(phases, gain=2.0, vdd=1.2, reset_current=20e-6, amplify_current=20e-6
             pieces.append(np.column_stack([time, clock, vocm + vod / 2, vocm - vod / 2,
                                            0.6 + vin / 2, 0.6 - vin / 2, current]))
             t += span
+        previous_cm = 0.6 + cm_error
     time = t + np.arange(100) * DT
     pieces.append(np.column_stack([time, np.where(time > t, 0.0, vdd), np.full_like(time, 0.15),
                                    np.full_like(time, 0.15), np.full_like(time, 0.6),
@@ -156,6 +165,26 @@ def test_no_small_signal_phase_is_an_error():
         figures(record(phases))
 
 
+def test_reset_common_mode_recovery():
+    # 0.45 V to fall in reset: within 1 mV after tau ln(450)
+    result = figures(record(base(), reset_taus={2: 0.2e-6}))
+    assert result["reset_cm_settle_us"] == pytest.approx(0.2 * math.log(450), rel=0.01)
+
+
+def test_reset_common_mode_worst_in_both_orders():
+    slow = 0.3e-6
+    first = figures(record(base(), reset_taus={2: 0.1e-6, 3: slow}))["reset_cm_settle_us"]
+    second = figures(record(base(), reset_taus={2: slow, 3: 0.1e-6}))["reset_cm_settle_us"]
+    # the band is taken about the level at the end of reset, still 0.11 mV above 0.15 V
+    left = 0.45 * math.exp(-2.49 / 0.3)
+    assert first == pytest.approx(-0.3 * math.log((1e-3 + left) / 0.45), rel=0.01)
+    assert second == pytest.approx(first, rel=1e-6)
+
+
+def test_reset_common_mode_at_rest_is_zero():
+    assert figures(record(base()))["reset_cm_settle_us"] == 0.0
+
+
 def test_supply_current_is_the_mean_over_whole_periods():
     result = figures(record(base(), reset_current=10e-6, amplify_current=30e-6))
     assert result["idd_ua"] == pytest.approx(20.0, rel=0.002)
@@ -185,7 +214,8 @@ def test_script_prints_figures(tmp_path):
     result = run_script(str(path))
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["gain_error_pct", "t_settle_us", "vocm_err_mv", "vocm_small_mv", "idd_ua"]
+    assert names == ["gain_error_pct", "t_settle_us", "vocm_err_mv", "vocm_small_mv",
+                     "reset_cm_settle_us", "idd_ua"]
 
 
 @pytest.mark.parametrize("case", ["step_garbled.dat", "step_missing_column.dat", "step_empty.dat"])

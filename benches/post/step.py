@@ -14,22 +14,23 @@ TARGET_CM = 0.6
 SAMPLE_LEAD = 10e-9      # converter samples just before the clock falls
 FULL_SCALE_MIN = 0.1     # phases with a smaller input are small-signal ones
 STRETCHED = 1.5          # an amplify phase this much longer than the median is stretched
+RESET_CM_BAND = 1e-3     # the virtual grounds reach the output common mode about five times over
 COLUMNS = ["v(clk)", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "i(vsupply)"]
 
 
-def settle_time(time, vod, start, end):
-    """Time from start until vod stays within the band of its value at the window's end."""
-    reference = value_at(time, vod, end - SAMPLE_LEAD)
+def settle_time(time, signal, start, end, band=SETTLE_BAND):
+    """Time from start until signal stays within the band of its value at the window's end."""
+    reference = value_at(time, signal, end - SAMPLE_LEAD)
     inside = (time >= start) & (time <= end - SAMPLE_LEAD)
-    t, error = time[inside], np.abs(vod[inside] - reference)
-    outside = np.nonzero(error > SETTLE_BAND)[0]
+    t, error = time[inside], np.abs(signal[inside] - reference)
+    outside = np.nonzero(error > band)[0]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
     if last + 1 >= len(t):
         raise WaveError("the output is still outside the band at the end of the window")
     e0, e1 = error[last], error[last + 1]
-    crossing = t[last] + (e0 - SETTLE_BAND) * (t[last + 1] - t[last]) / (e0 - e1)
+    crossing = t[last] + (e0 - band) * (t[last + 1] - t[last]) / (e0 - e1)
     return crossing - start
 
 
@@ -81,6 +82,13 @@ def step_figures(waves):
 
     settle = max(settle_time(time, vod, start, end) for start, end in stretched)
 
+    # Common-mode recovery in each reset that follows a normal amplify phase
+    resets = [(end, following[0]) for (start, end), following in zip(windows, windows[1:])
+              if (start, end) in normal]
+    if not resets:
+        raise WaveError("no reset phase after a normal amplify phase")
+    reset_settle = max(settle_time(time, vocm, start, end, RESET_CM_BAND) for start, end in resets)
+
     # Supply current over whole periods of the normal phases
     starts = sorted(start for start, _ in normal)
     periods = int(round((starts[-1] - starts[0]) / normal_length / 2))
@@ -96,6 +104,7 @@ def step_figures(waves):
         "t_settle_us": settle * 1e6,
         "vocm_err_mv": cm_error(normal) * 1e3,
         "vocm_small_mv": cm_error(small) * 1e3,
+        "reset_cm_settle_us": reset_settle * 1e6,
         "idd_ua": idd * 1e6,
     }
 
