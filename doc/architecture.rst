@@ -17,7 +17,7 @@ A period is 5 us. ``clk`` low is reset (ph1), ``clk`` high is amplify (ph2), and
 converter samples the outputs at the falling edge of ``clk``.
 
 In reset the opamp sits in unity gain through NMOS switches from each output to its
-virtual ground, so both rest near 0.15 V. C1 has its top plate on the virtual ground and
+virtual ground, so both rest near 0.2 V. C1 has its top plate on the virtual ground and
 its bottom plate on the divider node ``x``, which follows the input because the divider
 carries no current. C2 has its bottom plate on ``vss``. The reset switches open on
 ``ph1e``, an early copy of ph1, so their charge injection does not depend on the signal.
@@ -28,15 +28,17 @@ and the bottom plate of C2 moves to the opposite side's ``x``. With C1 = C2 = 2 
     vod  = (C1/Cf) vid[ph1] - ((C1 - C2)/Cf) r vid[ph2] = 2 vid[ph1]
     vocm = vg + (2 - 4 r) vicm
 
-With vg = 0.15 V, vicm = 0.6 V and r = 5/16 the output common mode in amplify is 0.6 V.
-Every switch in the signal path sits between 0 and 0.23 V and is an NMOS.
+With vg = 0.2 V, vicm = 0.6 V and r = 1/3 the output common mode in amplify is 0.6 V.
+Every switch in the signal path sits between 0 and 0.25 V and is an NMOS.
 
 The opamp's PMOS input pair doubles as the common-mode detector: its tail sits at
-vg + \|VGS1\|. A quarter-size replica with its gates on ``vg_ref`` (a quarter of ``vcm``)
+vg + \|VGS1\|. An eighth-size replica with its gates on ``vg_ref`` (a third of ``vcm``)
 gives ``tail_ref``. A switched-capacitor network holds ``cmfb - tail`` at
 ``pbias - tail_ref``, and ``cmfb`` drives the second stage's PMOS sources. The O-CMEC
-branch (C3 from each output to ``cmfb``, C4 from ``cmfb`` to a plate at ``vg_ref`` in
-reset and ``vss`` in amplify) supplies the step of ``cmfb`` between the phases.
+branch (C3 from each output to ``cmfb``, C4 from ``cmfb`` to a plate at ``vcm`` in reset and
+``vss`` in amplify) supplies the step of ``cmfb`` between the phases. It passes no charge
+when C4 vcm = 2 C3 (0.6 V - vg), which holds at C4 = 8 units for C3 = 6 units a side. A
+trim unit of 2.95 um on top supplies the second stage's own shift between the phases.
 
 Cells
 -----
@@ -52,26 +54,29 @@ Cell      Ports
 bias      vdd vss pbias nbias
 opamp     vdd vss vgp vgn outp outn tail cmfb pbias ph1 ph1b
 cmfb      vdd vss tail cmfb outp outn pbias vg_ref precharge ph1 ph1b ph2 ph2b
-          q1 q1b q2 q2b plate_preset
+          q1 q1b q2 q2b vcm
 sampler   vss vgp vgn outp outn xp xn ph1 ph1e ph2
 core      vdd vss vgp vgn oap oan outp outn xp xn tail cmfb pbias vg_ref
-          plate_preset precharge ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b
-vgref     vss vcm vg_ref plate_preset
+          vcm precharge ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b
+vgref     vss vcm vg_ref
 divider   vdd vss inp inn xp xn ph2 short_inputs
 mux       vdd vss outp outn vgp vgn atest mux_en mux_sel0 mux_sel1 ph1e
 clockgen  vdd vss clk hold_reset hold_amplify ph1 ph1b ph1e ph2 ph2b q1 q1b q2 q2b
 ========  ==========================================================================
 
-The opamp has a tail of eight units (8 uA), a pair of sixteen pfet_01v8_lvt devices
-(W = 5 um, L = 1 um, 0.5 uA each, the replica's density), nfet_01v8_lvt loads of
-W = 64 um, L = 2 um, a cascoded second stage of W = 106 um with six source units a side,
-25 um Miller capacitors with 40 um nulling resistors, and one 30 um reset capacitor a side on
-the Miller node. The sampling units are 23.5 um (1.1 pF at tt), and C3 and C4 are three and
-twenty units of 4 um.
+The opamp has a tail of eight units, a pair of sixteen pfet_01v8_lvt devices (W = 5 um,
+L = 1 um, half a unit each, the replica's density), nfet_01v8_lvt loads of W = 96 um,
+L = 2 um with 1 Mohm common-mode sense resistors, a cascoded second stage of W = 159 um with
+six source units a side, 31.5 um Miller capacitors with 40 um nulling resistors, and one 40 um
+reset capacitor a side on the Miller node. The cascodes take their gate from ``ncasc``, an
+nfet_01v8 diode (W = 1 um, L = 4 um) fed by a quarter unit and held by a 10 um MOS capacitor.
+The sampling units are 23.5 um (1.1 pF at tt), and C3 and C4 are six units a side and eight
+units of 4 um plus the trim unit.
 
-``pbias`` is the gate voltage at which a pfet_01v8_lvt of W = 4 um, L = 3 um carries 1 uA at
-the typical corner, and ``nbias`` the same for an nfet_01v8 of W = 1 um, L = 3 um. Every
-current source in the stage is a copy of one of these units.
+``pbias`` is the gate voltage at which a pfet_01v8_lvt of W = 4 um, L = 3 um carries one unit,
+0.86 uA at the typical corner. The bias core's own devices (pfets W = 6 um, L = 9 um, nfets
+W = 2 and 8 um, L = 6 um) have four times the area of the first design's, so the spread of the
+unit, which every current source copies, is halved. The stage draws 19.9 uA at tt.
 
 Stage pins
 ----------
@@ -82,9 +87,10 @@ Pin                                Direction  Level
 vdd, vss                           supply     1.1 to 1.3 V
 inp, inn                           input      0.6 V common mode, plus or minus 0.25 V
                                               differential full scale, 1 kOhm source a side
-vcm                                input      0.6 V from the converter, 1 kOhm source
+vcm                                input      0.6 V from the converter, 1 kOhm source; the
+                                              C4 plate and the ``vg_ref`` ladder draw 0.3 uA
 outp, outn                         output     amplify: 0.6 V common mode, plus or minus 0.5 V
-                                              differential; reset: about 0.15 V; 2 pF a side
+                                              differential; reset: about 0.2 V; 2 pF a side
 clk                                input      200 kHz, 50% duty, 2 ns edges
 precharge                          input      from the sequencer, high for six clock periods
                                               after power-up only
@@ -126,19 +132,19 @@ Low-threshold current sources.
 Cascoded second stage.
   The lvt sources have a lower output resistance, and a plain common-source stage at
   L = 3 um gave only 35 dB of A2cm and 65 dB of open-loop gain. The second stage is an
-  nfet_01v8_lvt at L = 2 um with an lvt cascode whose gate sits on ``tail``. The tail
-  tracks the pair's source-gate voltage, so the cascode needs no bias branch of its own.
-  The loads are wide (W = 64 um, L = 2 um for 4 uA), which keeps their VGS low and gives
-  the pair more VSD (229 mV at ff_hot). The stage then has 76 to 80 dB of open-loop gain
-  and 42 to 45 dB of A2cm over the corners. In reset the output sits at 0.15 V and the
-  cascode closes. The second stage (W = 106 um) is sized so that it balances its six
-  source units with ``cmfb`` close to ``pbias`` at that level, so a held reset and a
-  clocked one end at the same virtual-ground level.
+  nfet_01v8_lvt at L = 2 um with an lvt cascode. The first design biased the cascode
+  from ``tail``, which at fs_hot left the lower device 68 mV and the opamp 56.5 dB. The
+  cascode gates now sit on ``ncasc``, a diode of their own, which is kept apart from every
+  gate that sets a current because the cascodes move about 70 fC at each phase edge. The
+  loads are wide (W = 96 um, L = 2 um for four units), which keeps their VGS low and gives
+  the pair more VSD. The second stage (W = 159 um) is sized so that it balances its six
+  source units with ``cmfb`` close to ``pbias`` at the 0.2 V reset level.
 
 vg_ref ladder in a cell of its own.
-  The resistor ladder that makes ``vg_ref`` and ``plate_preset`` from ``vcm`` takes no part
-  in matching or in the loops, and is 4 mm of res_high_po. It is the schematic cell
-  ``vgref`` beside the drawn core, so the core's layout stays compact.
+  The resistor ladder that makes ``vg_ref`` from ``vcm`` takes no part in matching, and is
+  4 mm of res_high_po. It is the schematic cell ``vgref`` beside the drawn core, so the
+  core's layout stays compact. It feeds only the replica's gates: the C4 plate once took its
+  reset level from it and pulled it down by up to 190 mV at every reset.
 
 No ``ibias_cmfb`` or ``nbias`` load in the core.
   The replica's tail is a PMOS unit on ``pbias`` like the opamp's tail, so the bias cell
@@ -195,8 +201,11 @@ Crossed corners
 
 Besides the five sign-off corners, every block testbench was run once at nine crossed
 corners (ss with low resistors and capacitors, ff with high ones, sf and fs at 1.1 V, ff at
-1.1 V and 70 C). ``doc/corners.rst`` has the figures. The opamp loses its pair headroom and
-its gain at fs and 70 C, and those cases are rows of ``signoff/crossed.toml``, open.
+1.1 V and 70 C). ``doc/corners.rst`` has the figures. The stage's step testbench runs on the
+extracted core at sf and fs, hot and cold, and meets gain error, settling and output common
+mode there. The opamp alone still falls short of its own gain budget at fs and 70 C
+(67.6 dB against 75 dB) and keeps 163 mV of pair VSD there; those cases are open rows of
+``signoff/crossed.toml``.
 
 Sequencer
 ---------

@@ -337,10 +337,54 @@ ff_1v1_hot      -0.31               0.94             -18.9            29.4
 The stage misses the gain error at fs_hot as the block testbench does, and settles within
 2.2 us at all four. These runs are not kept in the configuration.
 
+Re-centred opamp
+----------------
+
+The tables above are the first design's. The opamp was then re-centred (architecture,
+fourth revision): the cascodes take their gate from ``ncasc``, a diode of their own, the
+virtual ground sits at ``vcm / 3`` (0.2 V), and the loads and second stage are 1.5 times as
+wide. ``signoff run signoff/crossed.toml`` on 2026-12-20 gives, for the opamp testbench on the
+schematic:
+
+==============  ===================  ===============  ==============
+Corner          ``pair_vsd_mv``      ``dc_gain_db``   ``cm_gain_db``
+==============  ===================  ===============  ==============
+ss_rclow_hot                         74.75
+fs_cold                              74.00            44.37
+fs_hot          **163.1**            **67.57**        42.01
+ff_rchigh_hot                                         46.96
+ff_1v1_hot                           **72.90**        42.80
+==============  ===================  ===============  ==============
+
+A2cm is now 42 dB or more at every crossed corner, so that row is closed. The pair keeps
+163 mV at fs_hot (109 mV before) and the gain there is 67.6 dB (56.5 dB before), both still
+short of the opamp's own budget, and the core in the cmfb block testbench reads -0.52% of gain
+error at fs_hot. These rows stay open.
+
+The configuration also runs the stage's own step testbench on the extracted core at the
+four skew corners, held to the specification's limits:
+
+==============  ==================  ===============  ===============  ==========
+Corner          ``gain_error_pct``  ``t_settle_us``  ``vocm_err_mv``  ``idd_ua``
+==============  ==================  ===============  ===============  ==========
+sf_cold         +0.058              1.61             +22.3            16.7
+sf_hot          +0.007              1.06             +15.7            20.0
+fs_cold         +0.014              1.48             +16.0            19.6
+fs_hot          -0.208              1.28             -9.6             22.6
+==============  ==================  ===============  ===============  ==========
+
+Every figure is met, the gain error at fs_hot included: the divider and the sampling network
+take 0.2% from an opamp gain that the block testbench gives as 67.6 dB. The reset
+common-mode recovery (``reset_cm_settle_us``, the time from the start of reset until the
+output common mode stays within 1 mV of its level at the end of reset) is 2.46 us at sf_cold
+and 2.43 to 2.44 us at the other three, so the common mode in reset is still moving by about
+a millivolt when reset ends. That figure has no limit.
+
 Not run
 -------
 
 sf and fs were run at 1.1 V only (the mux also at 1.3 V and 70 C). ss with low resistors
 and capacitors was not run at 1.3 V, nor ff with high ones at 1.1 V. No mismatch was
-drawn, no layout was extracted, and the stage testbenches other than the scratch step run
-above were not run at these corners.
+drawn. The stage's step testbench runs on the extracted core at the four skew corners; the
+block testbenches run on the schematics, and no other stage testbench was run at these
+corners.

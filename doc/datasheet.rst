@@ -4,7 +4,7 @@ Reset-opamp sample-and-hold-and-gain stage
 The stage sits between an electrode or photodiode channel and the 10-bit SAR converter of a
 wearable patch chip. It samples the channel at 200 kS/s and hands the converter twice the
 differential input, settled to 0.1% by the end of each amplify phase, from a 1.1 to 1.3 V
-battery rail on SKY130. It draws about 23.6 uA at 1.2 V. A fully differential reset opamp
+battery rail on SKY130. It draws about 19.9 uA at 1.2 V. A fully differential reset opamp
 with virtual-ground common-mode feedback keeps every switch near ground, so the stage needs
 no bootstrapped or mid-rail switch at 1.1 V. A small sequencer on sky130_fd_sc_hd powers it
 up and runs its production test, and a real-number SystemVerilog model stands in for it in
@@ -13,7 +13,7 @@ long system simulations.
 ::
 
      inp, inn ---> divider ---> sampler (C1, C2, Cf) ---> opamp ---> outp, outn ---> SAR
-     (1 kOhm)      r = 5/16        virtual grounds          |          (2 pF)
+     (1 kOhm)      r = 5/15        virtual grounds          |          (2 pF)
                                                             |
      vcm ---> vg_ref ---> cmfb (VG-CMFB, O-CMEC) <----------+
      clk ---> clockgen ---> phases          bias ---> pbias
@@ -72,17 +72,18 @@ Operation
 ---------
 
 A period of 5 us has two phases. While ``clk`` is low (reset) the opamp sits in unity gain,
-both outputs rest near 0.15 V, and the sampling capacitors follow the input. The input is
+both outputs rest near 0.2 V, and the sampling capacitors follow the input. The input is
 sampled at the rising edge of ``clk``, when the reset switches open. While ``clk`` is high
 (amplify) the outputs move to 0.6 V +/- the input difference, and the converter samples them
 at the falling edge of ``clk``. On the extracted core the output is settled to 0.1% of full
-scale 1.2 us after the rising edge at tt and 1.7 us at ss_cold, against the 2.5 us of the
-phase (settling row below).
+scale 1.1 us after the rising edge at tt and 1.7 us at ss_cold, against the 2.5 us of the
+phase (settling row below). Under mismatch at ss_cold two of ten samples need up to 2.46 us
+(settling_mismatch, open).
 
 Gain error is taken before trim and includes the divider's ratio and the 1 kOhm sources. The
 output common mode in amplify is held at 0.6 V by the virtual-ground CMFB and its output
-common-mode correction, and depends on ``vcm`` (the output common mode is four times
-``vg_ref``, a quarter of ``vcm``).
+common-mode correction, and depends on ``vcm`` (the output common mode is three times
+``vg_ref``, a third of ``vcm``, and the correction's plate takes ``vcm`` itself).
 
 Power-up
 --------
@@ -90,12 +91,15 @@ Power-up
 The chip's reset (``rst_n``) holds the sequencer while the supply ramps. Once it is released,
 the sequencer raises ``precharge`` until six whole clock periods have passed since the first
 rising edge of ``clk``. The precharge presets the CMFB capacitors while the bias starts (at
-most 7.6 us after a 5 us ramp at ss_cold, startup row below). In the startup testbench of
-the run below, where the reset ends with the 5 us ramp and the first rising edge comes at
-7.5 us, ``precharge`` falls at 37.5 us and the
-stage is ready (virtual grounds within 5 mV of ``vg_ref`` at the end of every reset phase)
-one period later at tt, ss_hot and ff_cold, two at ff_hot and three at ss_cold (47.5 us after
-the end of the ramp). Samples taken before that are not valid.
+most 15.0 us after a 5 us ramp, at ff_hot, startup row below). The C4 plate is preset to its
+reset level, ``vcm``, so ``cmfb`` leaves the precharge about 30 mV from its reset charge, and
+the refresh removes that over several periods. In the startup testbench of the run below,
+where ``precharge`` falls at 37.5 us, the virtual grounds end the first reset after it 7 to
+49 mV from ``vg_ref`` and 0.5 to 13 mV from it six periods later (67.5 us). At ss_hot they
+are within 5 mV of ``vg_ref`` from 52.5 us on. At the other corners they stay further away,
+at ss_cold because the clocked virtual ground settles 13 mV above ``vg_ref`` there (the
+output common mode is held by the C4 trim, not by that level). The function testbench starts
+its staircase at 47.5 us and meets 0.135% at every corner.
 
 Results
 -------
@@ -113,27 +117,38 @@ from the gate netlist in Icarus and the flow rows from the routed sequencer. "Le
 names fewer). The rows below the specification's own are the project's: the virtual ground
 in a long held reset, the mux readouts, the production test and the model's gain.
 
-The noise row is the one specification row still open. Its figure is an estimate, since
-ngspice has no periodic noise analysis: the reset term is the charge frozen on the virtual
-grounds when the reset switches open, taken from ``.noise`` at the reset operating point with
-every device in it, and the amplify term is the output noise at the amplify operating point.
-Both are referred to the input by the gain of 2. The parts at ss_hot, from the same run:
+The noise figure is an estimate, since ngspice has no periodic noise analysis: the reset term
+is the charge frozen on the virtual grounds when the reset switches open, taken from
+``.noise`` at the reset operating point with every device in it, and the amplify term is the
+output noise at the amplify operating point. Both are referred to the input by the gain of 2.
+The parts at ss_hot, from the same run:
 
-==========================================  ========
-Part                                        uV rms
-==========================================  ========
-Reset term (charge frozen on the grounds)   149.5
-of which passive (switches, divider, 1k)    83.8
-Amplify term (opamp to the output)          151
-Total, input-referred                       212.5
-==========================================  ========
+==========================================  ==========  ===========
+Part (uV rms, input-referred)               Reset term  Amplify term
+==========================================  ==========  ===========
+First-stage loads                           77.3        94.3
+Input pair                                  49.3        60.5
+Second stage and its cascode bias           55.8        43.6
+Nulling resistors                           46.2        27.7
+Common-mode sense resistors                 7.7         9.3
+Sampling network (switches, divider, 1k)    83.1        16.9
+Everything else                             9.4         1.0
+Phase total                                 143.9       124.9
+==========================================  ==========  ===========
 
-Three recorded attempts brought the estimate from 251.7 to 212.5 uV against 200 uV. The
-reasons and the figures of each are in ``doc/failures/`` and in ``signoff/pending``.
+The total is 190.5 uV against 200 uV. The Miller capacitors (31.5 um) set the amplify noise
+band as far as settling allows (``doc/failures/noise-miller-settling.rst``).
 
-Outside the five sign-off corners, the opamp loses its gain at the crossed corner of fast
-PMOS and slow NMOS at 1.1 V and 70 C (gain error -1.1%). ``doc/corners.rst`` has the figures
-and three attempts to re-centre the opamp within its present topology, none of them adopted.
+Five rows are open, each with its reason in ``signoff/pending``: the output common mode under
+mismatch at tt (31.9 mV against 30 mV, after three recorded attempts), the slowest mismatch
+samples' settling at ss_cold, and the three held-state rows of the production test (the
+virtual ground after a long held reset, and the common mode and a readout of the held
+amplify).
+
+At the kit's skew corners (sf and fs, 1.1 V, 0 and 70 C) the stage's step testbench on the
+extracted core meets the gain error (-0.21% at worst, fs_hot), settling (1.61 us) and output
+common mode (+22.3 mV, sf_cold). The opamp's own open-loop gain there stays below its 75 dB
+budget (67.6 dB at fs_hot), which ``doc/corners.rst`` records.
 
 Production test
 ---------------
@@ -159,8 +174,11 @@ gain, outn        8        0           1             0             outn
 entering and leaving the held reset never makes a short phase. The tester reads the
 virtual grounds in the held reset, the offset in the held amplify on shorted inputs, and the
 gain in a held amplify on its own input after one normal period. The two normal periods
-before the offset readout bring the virtual grounds back from the held reset, so the offset
-is read at the normal output common mode.
+before the offset readout bring the virtual grounds back from the held reset. In the held
+amplify the free-running refresh removes the share of the ``cmfb`` step that the C4 trim
+unit supplies in normal clocking, so the held common mode sits 90 mV low at ss_cold and the
+outputs are still drifting when the gain readout ends (both open). The gain the tester reads
+is then 2.9% low.
 
 The test-mode testbench runs the whole program at ss_cold and 1.1 V with the sequencer's gate
 netlist and a full-scale input from the tester. In ``signoff run signoff/stage.toml`` on
@@ -169,16 +187,17 @@ netlist and a full-scale input from the tester. In ``signoff run signoff/stage.t
 =============================================  ==========================
 Figure                                         ss_cold, 1.1 V
 =============================================  ==========================
-Input difference left by the short             3.64% (limit 5%)
+Input difference left by the short             4.15% (limit 5%)
 ``short_inputs`` ahead of ``hold_reset``        82.5 us
-Held amplify on shorted inputs                 vod 16.7 mV, common mode
-                                               -18.4 mV from 0.6 V
+Held amplify on shorted inputs                 vod 19.8 mV, common mode
+                                               -90.6 mV from 0.6 V (open)
 Readout window                                 30 us
-Readout error at the end of each window        vgp 0.00001 mV, vgn 0.0002 mV,
-                                               outp 0.27 mV, outn 0.10 mV
-                                               (offset); outp 0.58 mV at
-                                               0.833 V, outn 0.0004 mV (gain)
-Gain as the tester reads it                    1.996
+Readout error at the end of each window        vgp 0.003 mV, vgn 0.006 mV,
+                                               outp 0.32 mV, outn 0.03 mV
+                                               (offset); outp 2.68 mV at
+                                               0.857 V (open), outn 0.003 mV
+                                               (gain)
+Gain as the tester reads it                    1.942
 =============================================  ==========================
 
 The offset reading contains twice the input difference that the short leaves, so the tester
@@ -203,18 +222,18 @@ parameters that ``signoff run signoff/stage.toml`` took on 2026-12-20, on the ex
 Corner    GAIN    TAU (ns)  V_RESET    VOCM      OFFSET     Model error
                             (V)        (V)       (mV)       (mV, vod)
 ========  ======  ========  =========  ========  =========  ============
-tt        2.0022  90.9      0.1468     0.6009    -0.55      0.084
-ss_cold   2.0012  113.9     0.1464     0.5886    -0.49      0.251
-ss_hot    2.0004  113.2     0.1442     0.5779    -0.48      0.375
-ff_cold   2.0030  76.4      0.1500     0.5948    -0.61      0.029
-ff_hot    2.0020  92.5      0.1468     0.5910    -0.61      0.054
+tt        2.0023  197.2     0.1962     0.6147    -0.57      0.084
+ss_cold   2.0024  255.1     0.2159     0.5915    -0.47      0.173
+ss_hot    2.0017  248.6     0.2059     0.5859    -0.47      0.318
+ff_cold   2.0029  147.1     0.1921     0.6233    -0.65      0.032
+ff_hot    2.0023  144.3     0.1887     0.6132    -0.64      0.052
 ========  ======  ========  =========  ========  =========  ============
 
-The model agrees on the differential output within 0.38 mV (ss_hot) against the 2 mV limit. Its common mode is simpler
-than the circuit's: at the end of amplify the transistors' common mode is still moving by a
-few mV and depends on the signal, so single outputs differ by up to 13.1 mV (ss_hot). Use the model
-for the differential signal (long records, linearity, system timing), not for the output
-common mode.
+The model agrees on the differential output within 0.32 mV (ss_hot) against the 2 mV limit.
+Its common mode is simpler than the circuit's, which still moves by a few mV at the end of
+amplify and depends slightly on the signal: single outputs differ by up to 2.6 mV (tt). Use
+the model for the differential signal (long records, linearity, system timing) rather than
+for the output common mode.
 
 Curves
 ------

@@ -218,3 +218,120 @@ and a second review read the revised plan. These findings and what was done abou
        gate netlist, co-simulated, at every corner.
      - function and startup at every corner (``t_precharge_us``, ``t_ready_us``); the
        sequencer testbench checks the six periods
+
+Fourth revision: the operating point at 1.1 V
+---------------------------------------------
+
+The built design was read again as at a tapeout review (DR-19 to DR-25), the plan's answer
+was reviewed (DR-26 to DR-30), and a schematic trial disproved its noise lever (DR-31). The
+fix column says what the stage now has; the figures are from ``signoff run
+signoff/stage.toml`` and ``signoff run signoff/crossed.toml`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-19
+     - The output common-mode rows saw full-scale steps only. At ss_hot zero input read
+       -22.3 mV and the mismatch samples reached -57.3 mV (mean and three sigma).
+     - hides a miss of output_cm under mismatch
+     - The step testbench has periods at zero and a tenth of full scale and reads the common
+       mode in every normal period; output_cm_mismatch runs at tt and ss_hot. The C4 plate
+       takes its reset level from ``vcm`` through transmission gates, and the replica is
+       doubled. output_cm is met (25.8 mV worst); output_cm_mismatch is open at 31.9 mV (tt, ss_hot
+       -30.0 mV just inside) after three recorded attempts.
+     - step ``vocm_err_mv`` and ``vocm_small_mv`` at every corner and over mismatch;
+       ``tests/test_step.py`` (worst in a small-signal period)
+   * - DR-20
+     - Supply current was held at the typical model only: 9 of 20 mismatch samples above
+       24 uA, 27.4 uA on the fast process at 1.2 V.
+     - misses supply_current on real parts
+     - Bias core at four times its area and half a unit a branch, unit at 0.86 uA: 19.9 uA at
+       tt, 21.9 uA mean and three sigma, 23.07 uA on the fast process. Settling under mismatch
+       at ss_cold is a row of its own, open at 2.46 us.
+     - step ``idd_ua`` (supply_current, supply_current_mismatch, supply_current_process);
+       step ``t_settle_us`` over ten samples at ss_cold (settling_mismatch)
+   * - DR-21
+     - At fs_hot the cascode gates on ``tail`` left the lower device 68 mV: A2cm 26 dB, gain
+       56.5 dB, core gain error -1.09%.
+     - misses gain_error at a skew corner
+     - Cascode gates on ``ncasc``, a diode of their own. A2cm is 42.0 dB or more at every
+       crossed corner (row opamp_cm_gain_crossed met); the opamp reads 67.6 dB at fs_hot and
+       the stage's gain error there is -0.21%.
+     - ``signoff/crossed.toml``: blk_opamp rows and the step testbench's skew rows at sf_cold,
+       sf_hot, fs_cold and fs_hot
+   * - DR-22
+     - The noise record named only more first-stage current as a lever.
+     - the row stood open on a reason that was not true
+     - Miller capacitors of 31.5 um and reset capacitors of 40 um (current sources beside the
+       loads were dropped, DR-31). The estimate reads 190.5 uV at ss_hot, met.
+     - noise ``vn_input_uv`` with its parts by device group (``reset_*_uv``,
+       ``amplify_*_uv``); ``tests/test_noise.py``
+   * - DR-23
+     - ``make -j 4 typical`` read the flow rows as not measured, because make's jobserver
+       flags reached the stock flow.
+     - breaks the main job for a new user
+     - ``flow/run.sh`` clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow.
+     - ``make -j 4 typical`` from a fresh clone
+   * - DR-24
+     - The model holds one common mode, so each output misses the transistors by up to
+       13.9 mV at ss_hot.
+     - degrades the model's use for the common-mode range
+     - Later work: the model will take the common mode's signal dependence from the same
+       corner runs and be held to 2 mV output by output.
+     - none yet; the model bench prints ``single_ended_error_mv``
+   * - DR-25
+     - Only the core is drawn, so every stage row is labelled "met on the schematic".
+     - the binding rows are not judged after extraction
+     - Later work: the bias, divider, vgref, mux and clock generator drawn, each with its
+       layout key and a row of its own.
+     - none yet
+   * - DR-26
+     - The draft put the cascodes' gates and the new current sources on one node; the
+       cascodes' 70 fC at each phase edge would have moved the sources' current.
+     - misses output_cm
+     - ``ncasc`` is a branch of its own (a quarter unit into an nfet_01v8 diode, a 10 um MOS
+       capacitor), and no current-setting gate sits on it. Its extracted coupling is 0.55 fF
+       to ``pbias`` and 0.08 fF to each first-stage output.
+     - step ``vocm_err_mv`` at every corner; the core's extraction
+   * - DR-27
+     - The draft's 20.8 uA becomes about 24.1 uA on the fast process with low resistors.
+     - hides a miss on fast dies
+     - 19.9 uA at tt; 23.07 uA on the fast process at 1.2 V and 27 C.
+     - supply_current_process
+   * - DR-28
+     - No load option gives the pair 168 mV at fs; wider loads with a wider second stage once
+       cost 18 to 26 degrees of reset phase margin.
+     - misses phase_margin_reset if taken unchecked
+     - Virtual ground at ``vcm / 3`` (0.2 V), r = 5/15, C4 re-derived for the plate on
+       ``vcm``; loads 96 um and second stage 159 um. Reset phase margin in the opamp
+       testbench on the schematic: 79.0 deg at tt, 83.0 deg at fs_hot and 72.8 deg at
+       ff_hot; on the extracted core 78.6 deg or more at every sign-off corner. The pair keeps
+       163 mV at fs_hot (open crossed row).
+     - stability ``pm_reset_deg``; blk_opamp ``pm_reset_deg`` and ``pair_vsd_mv``
+   * - DR-29
+     - Mirror errors of the planned sources reach the output stage multiplied, and the reset
+       edge at sf_cold leaves the loads short of current.
+     - degrades supply_current_mismatch and settling under mismatch
+     - The sources were dropped (DR-31). The output stage's spread is inside the supply
+       current's 0.71 uA sigma at tt. The reset common-mode recovery is printed
+       (``reset_cm_settle_us``).
+     - supply_current_mismatch; step ``reset_cm_settle_us`` at sf_cold
+   * - DR-30
+     - The draft's extra runs came to about 45 minutes of CI.
+     - degrades CI time
+     - Small-signal levels inside the existing periods, ten samples at ss_cold, and the step
+       testbench's steps at up to 20 ns, which halves its run time.
+     - CI wall time
+   * - DR-31
+     - Current sources beside the loads added as much noise as they removed in the kit's
+       models, and the reset operating point latched.
+     - the lever misses noise and adds a latch-up state
+     - Not used. Noise comes down by the Miller and reset capacitance instead, within the
+       settling budget (``doc/failures/noise-miller-settling.rst``).
+     - noise at ss_hot with its parts by device group

@@ -10,4 +10,6 @@ Seen in the cmfb block bench at tt with a scratch transistor-level opamp: the vi
 Since the C4 plate takes its reset level from ``vcm`` (cmfb-vg-ref-dip.rst), precharge parks it
 there, at its reset level, and ``plate_preset`` is gone. A preset that matched the charge would
 need about 0.87 V, above ``vcm``. ``cmfb`` therefore starts 2 C3 x 0.2 V, about 30 mV, from its
-reset charge, which the refresh removes within a few periods of the precharge's end.
+reset charge, which the refresh removes over several periods. In the startup testbench the
+virtual grounds end the first reset after precharge 7 to 49 mV from ``vg_ref`` and are within
+13 mV of it six periods later.
