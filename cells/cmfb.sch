@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1680 450 0 0 {name=l150 sig_type=std_logic lab=precharge
 C {devices/lab_pin.sym} 1720 450 2 0 {name=l151 sig_type=std_logic lab=vss}
 T {power-up precharge} 450 660 0 0 0.3 0.3 {}
 T {Chold is set to pbias - tail_ref off line, through Mlink, so the opamp tail cannot pull tail_ref} 450 690 0 0 0.3 0.3 {}
-T {outputs clamped to vss and plate at vcm, its reset level: cmfb starts 2 C3 x 0.2 V (about 30 mV) from its reset charge at release, which the refresh removes in a few periods} 450 720 0 0 0.3 0.3 {}
+T {outputs clamped to vss and plate at vcm, its reset level: cmfb starts 2 C3 x 0.2 V (about 30 mV) from its reset charge at release, which the refresh removes over several periods} 450 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 750 0 0 {name=Mprecharge_invp W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 780 0 0 {name=l152 sig_type=std_logic lab=precharge_b}
 C {devices/lab_pin.sym} 470 720 0 0 {name=l153 sig_type=std_logic lab=vdd}
