@@ -169,7 +169,7 @@ signal gain C1/Cf = 2 and added as powers.
 Each source is counted once. Every device, switches and resistors included, stays in the reset
 integral and no kT/C is added on top. The passive share (switches, divider, the 1 kOhm
 sources and the input short) is printed beside it from ngspice's per-device contributions, as
-the kT/C part. At ss_hot it reads 85 uV against 97 uV for kT(C1 + C2 + Cf)/Cf^2 by hand,
+the kT/C part. At ss_hot it reads 83 uV against 96 uV for kT(C1 + C2 + Cf)/Cf^2 by hand,
 because the C2 ground switch's noise reaches the frozen charge only through the reset loop's
 bandwidth and not its own much wider one.
 
