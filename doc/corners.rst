@@ -122,11 +122,22 @@ fs_hot          8.63             5.83               -3.2             **-1.09**  
 ff_1v1_hot      -2.92            -5.67              -10.4            -0.35               12.5
 ==============  ===============  =================  ===============  ==================  ==============
 
-The output common mode stays within 12.5 mV of 0.6 V, against 30 mV. The gain error is
-within 0.35% except at fs_hot, where it is -1.09% against 0.5%. There the virtual grounds
-also end reset 8.6 mV above ``vg_ref``, so the stage never counts as ready (45 us is the
-testbench's mark for that). At the cold crossings ``t_ready_us`` reads 22.5 against 17.5
-at ss_cold. That figure has no limit, and the power-up precharge lasts 30 us.
+In this testbench, whose opamp, sampler and cmfb are schematics, the output common mode stays
+within 12.5 mV of 0.6 V, against 30 mV. The gain error is within 0.35% except at fs_hot,
+where it is -1.09% against 0.5%. There the virtual grounds also end reset 8.6 mV above
+``vg_ref``, so the stage never counts as ready (45 us is the testbench's mark for that). At
+the cold crossings ``t_ready_us`` reads 22.5 against 17.5 at ss_cold. That figure has no
+limit, and the power-up precharge lasts 30 us.
+
+The whole stage does not hold the common mode so well. The re-centred design (below), run in
+its step testbench on the extracted core, misses 30 mV at ss_rclow_cold (+35.7 mV, the common
+mode high) and at ff_rchigh_hot (-32.9 mV, low), where the passives are crossed against the
+transistors (``signoff sim signoff/crossed.toml step --samples 0 -j 2 --corner
+ss_rclow_cold,ff_rchigh_hot``, 2026-12-21; gain error +0.069% and +0.035%, settling 0.83 and
+1.66 us, both met). The output common mode rests on the C4 trim and on the ratio of MIM to
+gate and wiring capacitance; at the sign-off corners transistors and passives move together,
+and here they are pulled apart. The specification names no such corner, so no row binds
+there.
 
 Divider
 ~~~~~~~
@@ -385,6 +396,6 @@ Not run
 
 sf and fs were run at 1.1 V only (the mux also at 1.3 V and 70 C). ss with low resistors
 and capacitors was not run at 1.3 V, nor ff with high ones at 1.1 V. No mismatch was
-drawn. The stage's step testbench runs on the extracted core at the four skew corners; the
-block testbenches run on the schematics, and no other stage testbench was run at these
-corners.
+drawn. The stage's step testbench runs on the extracted core at the four skew corners, and
+was run once at ss_rclow_cold and ff_rchigh_hot (above); the block testbenches run on the
+schematics, and no other stage testbench was run at these corners.

@@ -50,6 +50,8 @@ clk               input      the stage's clock
 rst_n             input      reset, asserted at any time, released on ``clk`` (from the
                              chip's reset synchroniser)
 test_request      input      starts the production program when high at a rising edge
+                             of ``clk`` after the power-up precharge and while no
+                             program runs (Production test)
 precharge ...     output     the seven control lines of the stage, each a register
 test_busy         output     high while the production program runs
 ================  =========  ==========================================================
@@ -65,7 +67,7 @@ Input common mode                 0.6 V
 Input full scale                  +/-0.25 V differential (+/-0.5 V at the output)
 Source impedance                  1 kOhm a side (included in the gain)
 Load                              2 pF a side (cap_mim_m3_1), in both phases
-Test pad and tester               5 pF on ``atest``
+Test pad and tester               5 pF on ``atest``, high impedance (no DC load)
 ================================  ===========================================
 
 Operation
@@ -91,15 +93,27 @@ Power-up
 The chip's reset (``rst_n``) holds the sequencer while the supply ramps. Once it is released,
 the sequencer raises ``precharge`` until six whole clock periods have passed since the first
 rising edge of ``clk``. The precharge presets the CMFB capacitors while the bias starts (at
-most 15.0 us after a 5 us ramp, at ff_hot, startup row below). The C4 plate is preset to its
-reset level, ``vcm``, so ``cmfb`` leaves the precharge about 30 mV from its reset charge, and
-the refresh removes that over several periods. In the startup testbench of the run below,
-where ``precharge`` falls at 37.5 us, the virtual grounds end the first reset after it 7 to
-49 mV from ``vg_ref`` and 0.5 to 13 mV from it six periods later (67.5 us). At ss_hot they
-are within 5 mV of ``vg_ref`` from 52.5 us on. At the other corners they stay further away,
-at ss_cold because the clocked virtual ground settles 13 mV above ``vg_ref`` there (the
-output common mode is held by the C4 trim, not by that level). The function testbench starts
-its staircase at 47.5 us and meets 0.135% at every corner.
+most 15.0 us after a 5 us ramp, at ff_hot, startup row below).
+
+Start-up is timed from the end of the supply ramp until vdd - pbias stays within 1% of its
+final value (its value at 69.9 us in the startup testbench). The bias current takes longer to
+come within 1% after a fast ramp, more than 20 us at ss_hot: after a 1 us ramp the start-up
+kick drives the unit's current to twice its final value, and 20 us after the ramp it is still
+2.3% above it (1.6% 20 us after the 5 us ramp). In normal clocking it also moves by about 0.7%
+peak to peak within each period. Timed on vdd - pbias, a 1 us ramp gives 17.5 us at ss_hot,
+15.3 us at ff_hot and 15.2 us at tt. These figures come from copies of the startup testbench's
+runs (``signoff sim signoff/stage.toml startup --samples 0 --corner ss_hot,ff_hot,tt``,
+2026-12-21), with the voltage across the unit's resistor saved and the ramp shortened, run in
+ngspice outside the sign-off; the other corners were not run this way.
+
+The C4 plate is preset to its reset level, ``vcm``, so ``cmfb`` leaves the precharge about
+30 mV from its reset charge, and the refresh removes that over several periods. In the startup
+testbench of the run below, where ``precharge`` falls at 37.5 us, the virtual grounds end the
+first reset after it 7 to 49 mV from ``vg_ref`` and 0.5 to 13 mV from it six periods later
+(67.5 us). At ss_hot they are within 5 mV of ``vg_ref`` from 52.5 us on. At the other corners
+they stay further away, at ss_cold because the clocked virtual ground settles 13 mV above
+``vg_ref`` there (the output common mode is held by the C4 trim, not by that level). The
+function testbench starts its staircase at 47.5 us and meets 0.135% at every corner.
 
 Results
 -------
@@ -114,8 +128,9 @@ estimated wire loads. The sequencer is its gate netlist, co-simulated in the pow
 testbenches and as SPICE on the kit's cells in the test-mode testbench. The logic rows come
 from the gate netlist in Icarus and the flow rows from the routed sequencer. "Least" and
 "worst" are over the row's corners (tt, ss_cold, ss_hot, ff_cold and ff_hot unless the row
-names fewer). The rows below the specification's own are the project's: the virtual ground
-in a long held reset, the mux readouts, the production test and the model's gain.
+names fewer). The startup row is timed on vdd - pbias (Power-up). The rows below the
+specification's own are the project's: the virtual ground in a long held reset, the mux
+readouts, the production test and the model's gain.
 
 The noise figure is an estimate, since ngspice has no periodic noise analysis: the reset term
 is the charge frozen on the virtual grounds when the reset switches open, taken from
@@ -153,9 +168,12 @@ budget (67.6 dB at fs_hot), which ``doc/corners.rst`` records.
 Production test
 ---------------
 
-A high ``test_request`` at a rising edge of ``clk`` starts a fixed program of slots. The mux
-is enabled from the second period of a slot to the start of its last, so it reads for 30 us
-in each eight-period slot.
+A high ``test_request`` at a rising edge of ``clk`` after the power-up precharge starts a
+fixed program of slots. A request while ``precharge`` is high (the 30 to 35 us after
+``rst_n`` is released) or while ``test_busy`` is high is ignored, so a tester that pulses the
+request just after power-up sees no program run. A request still high when the program ends
+starts it again one period later. The mux is enabled from the second period of a slot to the
+start of its last, so it reads for 30 us in each eight-period slot.
 
 ================  =======  ==========  ============  ============  ===========
 Slot              Periods  hold_reset  hold_amplify  short_inputs  mux reads
@@ -202,6 +220,13 @@ Gain as the tester reads it                    1.942
 
 The offset reading contains twice the input difference that the short leaves, so the tester
 should hold its two inputs as close as it can during the offset readout.
+
+The readout figures above are for a tester with no DC load on ``atest``. The output channel's
+on-resistance is high at the slow corners: at ss_cold and 1.1 V it is 565 kOhm at the gain
+readout's 0.857 V (580 kOhm at 0.6 V), so a 100 MOhm tester reads ``outp`` 4.7 mV low there
+and a 10 MOhm meter 53 mV low. These figures are from DC operating points of the mux
+schematic with ``outp`` at 0.857 V and the load on ``atest``, on the models and temperature
+of the mux block testbench's ss_cold run (2026-12-21), run in ngspice outside the sign-off.
 
 Model
 -----

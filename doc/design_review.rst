@@ -335,3 +335,10 @@ signoff/stage.toml`` and ``signoff run signoff/crossed.toml`` on the extracted c
      - Not used. Noise comes down by the Miller and reset capacitance instead, within the
        settling budget (``doc/failures/noise-miller-settling.rst``).
      - noise at ss_hot with its parts by device group
+   * - DR-32
+     - Documents left start-up untimed, said every test request is taken, gave the tester's
+       load as 5 pF only, and extended the cmfb testbench's crossed-corner common mode to
+       the stage.
+     - misleads users
+     - Each stated where read.
+     - runs named there

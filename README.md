@@ -57,7 +57,7 @@ least figures too.
 | phase_margin, amplify | at least 55 deg | 79.2 deg | ff_cold | 80.5 deg | met |
 | phase_margin_reset | at least 45 deg | 78.6 deg | ff_cold | 80.7 deg | met |
 | phase_margin_cm | at least 45 deg | 74.5 deg | ff_cold | 75.7 deg | met |
-| startup, bias | at most 20 us | 15.0 us | ff_hot | 12.6 us | met |
+| startup, bias (vdd - pbias within 1%) | at most 20 us | 15.0 us | ff_hot | 12.6 us | met |
 | sfdr | at least 62 dB | 86.5 dB | tt | 86.5 dB | met |
 | noise, input-referred estimate | at most 200 uV | 190.5 uV | ss_hot | | met |
 | supply_current | at most 24 uA | 19.89 uA | tt | 19.89 uA | met |
