@@ -102,9 +102,9 @@ kick drives the unit's current to twice its final value, and 20 us after the ram
 2.3% above it (1.6% 20 us after the 5 us ramp). In normal clocking it also moves by about 0.7%
 peak to peak within each period. Timed on vdd - pbias, a 1 us ramp gives 17.5 us at ss_hot,
 15.3 us at ff_hot and 15.2 us at tt. These figures come from copies of the startup testbench's
-runs (``signoff sim signoff/stage.toml startup --samples 0 --corner ss_hot,ff_hot,tt``,
-2026-12-21), with the voltage across the unit's resistor saved and the ramp shortened, run in
-ngspice outside the sign-off; the other corners were not run this way.
+runs on the extracted core (``signoff sim signoff/stage.toml startup --samples 0 --corner
+ss_hot,ff_hot,tt``, 2026-12-21), with the voltage across the unit's resistor saved and the
+ramp shortened, run in ngspice outside the sign-off; the other corners were not run this way.
 
 The C4 plate is preset to its reset level, ``vcm``, so ``cmfb`` leaves the precharge about
 30 mV from its reset charge, and the refresh removes that over several periods. In the startup
